@@ -1,0 +1,73 @@
+* lugmix search bench: +40 mV then -40 mV injected, logic in d_cosim
+.include $ROOT/cells/lugmix.spice
+.include $ROOT/benches/lugmix_tester.inc
+
+* timing
+* One transient holds both searches, because d_cosim does not restart on a
+* second tran. CLK rises at 150 ns and every 50 ns after, and each TEST_EN
+* rise comes 0.2 ns ahead of an edge. After each search the tester writes
+* the code back, then the code above it, so the post script can place the
+* zero crossing.
+.param tramp=20n
+.param t_test1=199.8n
+.param t_back1=600n
+.param t_next1=650n
+.param t_flip=700n
+.param t_test2=749.8n
+.param t_back2=1150n
+.param t_next2=1200n
+.param t_stop=1251n
+
+* 40 mV of output offset at tt, as a load-current imbalance
+.param iinj=19.2u
+
+* supplies and references
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vvss vss 0 0
+Ibias vdd ibias pwl(0 0 {tramp} 50u)
+Vcm cmsrc 0 pwl(0 0 {tramp} 1.15)
+Rcm cmsrc vcmref 1k
+
+* LO
+Vlop lopsrc 0 sin(0 0.3 2.45G)
+Rlop lopsrc lopb 50
+Clop lopb lop 5p
+Vlon lonsrc 0 sin(0 -0.3 2.45G)
+Rlon lonsrc lonb 50
+Clon lonb lon 5p
+
+* RF terminated
+Rrfp rfpb 0 50
+Crfp rfpb rfp 5p
+Rrfn rfnb 0 50
+Crfn rfnb rfn 5p
+
+* load-current imbalance, positive then negative
+Iinjp vdd outp pwl(0 0 {tramp} {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
+Iinjn outn 0 pwl(0 0 {tramp} {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
+
+* search clock, test enable and the tester's next-code request
+Vclk clksrc 0 pulse(0 {vdd} 149.95n 100p 100p 24.9n 50n)
+Rclk clksrc clk 50
+Vten tensrc 0 pwl(0 0 {t_test1-50p} 0 {t_test1+50p} {vdd} {t_back1-50p} {vdd} {t_back1+50p} 0
++ {t_test2-50p} 0 {t_test2+50p} {vdd} {t_back2-50p} {vdd} {t_back2+50p} 0)
+Rten tensrc test_en 50
+Vstep trim_step 0 pwl(0 0 {t_next1-50p} 0 {t_next1+50p} {vdd} {t_flip-50p} {vdd} {t_flip+50p} 0
++ {t_next2-50p} 0 {t_next2+50p} {vdd})
+
+* next stage
+Cbbp bbp 0 2p
+Cbbn bbn 0 2p
+
+X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
+
+.control
+save v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 5p 1251n 0 10p uic
+write search.raw v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

@@ -1,0 +1,69 @@
+* lugmix system bench: power-up from 0 V, trim search, write-back, conversion
+.include $ROOT/cells/lugmix.spice
+.include $ROOT/benches/lugmix_tester.inc
+
+* timing
+* CLK rises at 150 ns and every 50 ns after. TEST_EN is asserted 0.2 ns ahead
+* of the 200 ns edge, the worst phase for the synchroniser.
+.param tramp=20n
+.param t_test=199.8n
+.param t_back=650n
+.param t_tone=760n
+.param t_stop=1001n
+
+* +25 mV of output offset at tt, as a load-current imbalance
+.param iinj=12u
+
+* -40 dBm available from 100 ohm differential
+.param rf_amp=8.94m
+
+* supplies and references
+Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vvss vss 0 0
+Ibias vdd ibias pwl(0 0 {tramp} 50u)
+Vcm cmsrc 0 pwl(0 0 {tramp} 1.15)
+Rcm cmsrc vcmref 1k
+
+* LO
+Vlop lopsrc 0 sin(0 0.3 2.45G)
+Rlop lopsrc lopb 50
+Clop lopb lop 5p
+Vlon lonsrc 0 sin(0 -0.3 2.45G)
+Rlon lonsrc lonb 50
+Clon lonb lon 5p
+
+* RF, terminated until the tone starts
+Vrfp rfpsrc 0 sin(0 {rf_amp/2} 2.455G {t_tone})
+Rrfp rfpsrc rfpb 50
+Crfp rfpb rfp 5p
+Vrfn rfnsrc 0 sin(0 {-rf_amp/2} 2.455G {t_tone})
+Rrfn rfnsrc rfnb 50
+Crfn rfnb rfn 5p
+
+* load-current imbalance
+Iinjp vdd outp pwl(0 0 {tramp} {iinj/2})
+Iinjn outn 0 pwl(0 0 {tramp} {iinj/2})
+
+* search clock and test enable
+Vclk clksrc 0 pulse(0 {vdd} 149.95n 100p 100p 24.9n 50n)
+Rclk clksrc clk 50
+Vten tensrc 0 pwl(0 0 {t_test-50p} 0 {t_test+50p} {vdd} {t_back-50p} {vdd} {t_back+50p} 0)
+Rten tensrc test_en 50
+Vstep trim_step 0 0
+
+* next stage
+Cbbp bbp 0 2p
+Cbbn bbn 0 2p
+
+X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
+
+.control
+save v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 5p 1001n 0 10p uic
+write system.raw v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
++ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+.endc
+.end

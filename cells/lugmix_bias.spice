@@ -1,0 +1,66 @@
+* lugmix bias
+.subckt lugmix_bias VDD VSS IBIAS RFP RFN LOP LON VBTAIL VBN VBP IDAC
+
+* reference
+* takes the 50 uA reference
+XMREF IBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16
+* filters the mirror gate
+XRVBN IBIAS VBN VSS sky130_fd_pr__res_high_po W=1.41 L=20
+
+* PMOS reference
+XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* same density as the fixed loads
+XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+
+* PMOS sources
+XMPA GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPB VBTAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPC GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* 4 uA into the DAC reference
+XMPI IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail replica
+* tail density at the sum of the replica currents
+XMTR D VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* drops V_GS minus the wanted tail V_DS
+XRLV VBTAIL D VSS sky130_fd_pr__res_high_po W=1.41 L=165
+* makes the replica a plain diode above a few MHz, so the tail gate stays quiet
+XCLV VBTAIL D sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* RF common mode
+* pair density
+XMPR GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRF1 GRF RFP VSS sky130_fd_pr__res_high_po W=1.41 L=15
+XRF2 GRF RFN VSS sky130_fd_pr__res_high_po W=1.41 L=15
+
+* LO common mode
+* quad density
+XMQR GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair V_DS above the tail replica
+XRX X D VSS sky130_fd_pr__res_high_po W=1.41 L=81
+* keeps the LO feed stiff while the pins charge, since XRX alone would add 20 kOhm to it
+XCX X D sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XRL1 GLO LOP VSS sky130_fd_pr__res_high_po W=1.41 L=15
+XRL2 GLO LON VSS sky130_fd_pr__res_high_po W=1.41 L=15
+
+* start-up kicks
+* The load gates couple VBP up with VDD, and the NMOS mirror alone would take
+* 200 ns to pull it down. XMKP1 helps while a detector at the diode's own density
+* still sees VBP above its target.
+* VBP detector, several times the weak pull-down at the target
+XMKD1 K1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* about 1 uA
+XMKW1 K1 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKI1 K2 K1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKW2 K2 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP1 VBP K2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A power-on pulse, about as long as the RC below, pulls the RF and LO common
+* modes up through resistors. They may overshoot, since the replica diodes sink far
+* more than they source and pull the pins back within a few tens of ns.
+XRPOR VDD POR VSS sky130_fd_pr__res_high_po W=0.69 L=117
+XCPOR POR VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XMKS2 KRF POR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRKRF KRF GRF VSS sky130_fd_pr__res_high_po W=1.41 L=8
+XMKS3 KLO POR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRKLO KLO GLO VSS sky130_fd_pr__res_high_po W=1.41 L=6
+.ends lugmix_bias

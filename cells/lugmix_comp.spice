@@ -1,0 +1,62 @@
+* lugmix trim comparator, PMOS-input StrongARM with an SR latch
+.subckt lugmix_comp VDD VSS BBP BBN CLK TEST_EN DEC
+
+* clock gate, minimum-size logic
+* RST is high while CLK is high or TEST_EN is low. The tail is then off and every
+* internal node is held at VSS, so nothing but leakage flows outside test mode.
+XGENP ENB TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGENN ENB TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGNP1 NR1 CLK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGNP2 EVAL ENB NR1 VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGNN1 EVAL CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGNN2 EVAL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGRP RST EVAL VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XGRN RST EVAL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tail and input pair
+* 400 um2 a side holds the offset sigma near 0.5 mV. L = 1 um because at ss_cold and
+* 1.62 V the pair sees only about 1.05 V of source-gate voltage and runs in weak
+* inversion, and a longer pair would not decide within the 25 ns low phase of CLK.
+* The pair's channel charge pulls XP and XN a few hundred mV below VSS as
+* evaluation starts. They recover within 3 ns.
+XMT TAIL RST VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM1 XP BBP TAIL VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+
+* regenerative latch
+* ON rises when V(BBP) > V(BBN). Minimum length keeps the thresholds low, since
+* |Vtp| + Vtn exceeds VDD at ss_cold and regeneration starts in weak inversion.
+XM3 OP ON XP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM4 ON OP XN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* reset switches
+XR1 XP RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2 XN RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR3 OP RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR4 ON RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output buffers and SR latch, minimum-size logic
+XBSP SB ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBSN SB ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBRP RB OP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBRN RB OP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLQP1 Q SB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLQP2 Q QB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLQN1 Q SB LQ VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLQN2 LQ QB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP1 QB RB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBN1 QB RB LB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBN2 LB Q VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDP DEC QB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN DEC QB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+CWXP XP VSS 5f
+CWXN XN VSS 5f
+CWOP OP VSS 3f
+CWON ON VSS 3f
+CWDEC DEC VSS 5f
+.ends lugmix_comp

@@ -1,0 +1,90 @@
+Design review findings
+======================
+
+The first-cut plan was reviewed against the specification and the locked limits by
+working concrete cases through it by hand. Each finding below has its failing case,
+its severity, what was done about it, and the run or test that covers it. The runs
+named here are recorded with their figures in ``doc/design_notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The DAC measured with the LO held still reads a loaded output (all four quad
+       devices on), about 0.8 mV a step and 24 mV of range at tt.
+     - blocker
+     - The dac bench steps the codes with the LO running and averages each code over
+       whole LO periods.
+     - dac_step, dac_range_top and dac_range_bottom at every corner; the recorded
+       step comparison against a trim transient.
+   * - R2
+     - At ss_cold and 1.62 V the load nodes swing 0.67 to 0.70 V peak-to-peak at
+       -12 dBm against a 0.55 V window, and a VSS-tied follower loses 1.85 dB to body
+       effect.
+     - blocker
+     - Follower body tied to its source, core gain near 8.5 dB, LO common mode set
+       for a quad source near 0.49 V, VCMREF at the window centre (1.15 V).
+     - compression at every corner; the recorded ss_cold run of gain and compression
+       with the output extremes and the V_DS - V_DSAT margins.
+   * - R3
+     - The PMOS loads' output resistance was left out of R_L, so the chain reached
+       only about 5.9 dB at ss.
+     - major
+     - R_L is budgeted as the sense resistance in parallel with the load and quad
+       output resistance, with load L of at least 1 um.
+     - conv_gain and main at ss_cold and ss_hot.
+   * - R4
+     - The capacitance on the Gm sources bypasses R_S at 2.455 GHz, so G_m there is
+       1.2 to 3 dB above the DC slope, and a model built on the DC value reads low.
+     - major
+     - G_m is taken at 2.455 GHz with the real tail for the gain budget and the model.
+     - the recorded G_m run at DC and 2.455 GHz; model_gain once the model exists.
+   * - R5
+     - With both synchroniser flops on the rising edge, TEST_EN just after an edge
+       gives DONE at 8.01 cycles, and a late catch gives 9.
+     - major
+     - The raw TEST_EN selects CODE and enables the comparator, CODE is held at
+       100000 in reset, and the first synchroniser flop takes the falling edge.
+     - search_cycles with TEST_EN 0.2 ns before a rising edge at every corner.
+   * - R6
+     - A 1 sigma MSB error of 0.3u at the 31 to 32 carry makes a 3.4 mV step at
+       ss_hot and a 6.2 mV residual.
+     - major
+     - The MSB is matched to the rest of the array to sigma 0.1u or better, and the
+       comparator offset to sigma 0.8 mV or better.
+     - residual_offset over the Monte Carlo runs; the recorded 20-sample dac run with
+       its carry steps.
+   * - R7
+     - A reset made synchronous through the synchroniser never acts while CLK is idle,
+       so the search can start from unknown states and raise DONE at once.
+     - minor
+     - TEST_EN low resets every flop asynchronously, the synchroniser included, and
+       the release passes through the synchroniser.
+     - The system and search benches start the controller from power-up. The Icarus
+       reset test (logic_reset) is not built yet and is listed as pending.
+   * - R8
+     - A TRIM bus wired in reverse, or a mux that passes CODE instead of TRIM, leaves
+       the system gain unchanged, so the main rows still pass.
+     - minor
+     - The system bench writes the searched code back on TRIM and prints no gain
+       unless the offset after write-back, with TEST_EN low, is within the
+       residual_offset limit and the written code equals the searched one.
+     - main_tt and main. The logic bench and the reversed-TRIM logic fault are not
+       built yet and are listed as pending.
+   * - R9
+     - The locked rows would judge the schematic core, conv_gain included.
+     - minor
+     - Once the core is drawn it gets its layout key, so every row simulates the
+       extracted core.
+     - Not built yet: core_layout stands in the pending list.
+   * - R10
+     - The PMOS loads alone give a DSB noise figure near 17.5 dB.
+     - minor
+     - None fits the headroom of R2. The stretch row is printed as unmet.
+     - noise_figure (stretch), an estimate from .noise.

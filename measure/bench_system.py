@@ -1,0 +1,50 @@
+"""Search, write-back and conversion gain from the system bench."""
+
+import math
+import os
+
+from measure.bench_gain import conversion_gain
+from measure.levels import bus_value, crossing
+from measure.limits import bound
+from measure.offset import mean_over_periods
+from measure.raw import read_raw
+
+LO_PERIOD = 1 / 2.45e9
+CLOCK_PERIOD = 50e-9
+OFFSET_PERIODS = 100
+
+# bench timing, as in benches/system.sp
+T_TONE = 760e-9
+GAIN_START = 800e-9
+
+CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
+TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
+
+
+def figures(run_dir, vdd=None):
+    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
+    waves = read_raw(os.path.join(run_dir, "system.raw"))
+    time = waves["time"]
+    differential = waves["v(bbp)"] - waves["v(bbn)"]
+
+    t_test = crossing(time, waves["v(test_en)"], vdd / 2)
+    t_done = crossing(time, waves["v(done)"], vdd / 2, after=t_test)
+    t_back = crossing(time, waves["v(test_en)"], vdd / 2, after=t_done, rising=False)
+    code = bus_value(time, [waves[name] for name in CODE_BITS], t_done + 1e-9, vdd)
+    trim = bus_value(time, [waves[name] for name in TRIM_BITS], t_back + 5e-9, vdd)
+
+    before = mean_over_periods(time, differential, LO_PERIOD, t_test, OFFSET_PERIODS)
+    after = mean_over_periods(time, differential, LO_PERIOD, T_TONE, OFFSET_PERIODS)
+
+    results = {
+        "done_cycles": (t_done - t_test) / CLOCK_PERIOD,
+        "code": code,
+        "trim_code": trim,
+        "offset_before_mv": 1e3 * before,
+        "offset_mv": 1e3 * after,
+    }
+
+    # The gain counts only for a circuit trimmed through its own write-back path.
+    if trim == code and abs(1e3 * after) <= bound("residual_offset", "max"):
+        results["gain_db"] = 20 * math.log10(conversion_gain(waves, start=GAIN_START))
+    return results

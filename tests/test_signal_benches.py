@@ -1,0 +1,161 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import bench_cmfb, bench_compression, bench_gain, bench_noise, bench_supply
+from measure.noise import BOLTZMANN
+from measure.raw import RawFileError
+
+LO_HZ = 2.45e9
+RF_HZ = 2.455e9
+IF_HZ = 5e6
+
+
+def write_raw(path, plots):
+    """Write plots, each a dict of name to real or complex vector, as an ngspice binary raw file."""
+    with open(path, "wb") as handle:
+        for vectors in plots:
+            names = list(vectors)
+            columns = [np.asarray(vectors[name]) for name in names]
+            complex_values = any(np.iscomplexobj(column) for column in columns)
+            first = "frequency" if complex_values else "time"
+            header = [
+                "Title: synthetic",
+                "Date: none",
+                "Plotname: synthetic",
+                f"Flags: {'complex' if complex_values else 'real'}",
+                f"No. Variables: {len(names)}",
+                f"No. Points: {len(columns[0])}",
+                "Variables:",
+            ]
+            header += [f"\t{index}\t{name}\t{first if index == 0 else 'voltage'}"
+                       for index, name in enumerate(names)]
+            header.append("Binary:")
+            handle.write(("\n".join(header) + "\n").encode("ascii"))
+            if complex_values:
+                block = np.empty((len(columns[0]), 2 * len(names)))
+                for index, column in enumerate(columns):
+                    block[:, 2 * index] = np.real(column)
+                    block[:, 2 * index + 1] = np.imag(column)
+            else:
+                block = np.column_stack(columns).astype(float)
+            handle.write(block.astype("<f8").tobytes())
+
+
+def mixer_waves(gain, rf_amplitude=8.9e-3, offset=0.02, ripple=5e-3):
+    time = np.arange(0.0, 300e-9 + 1e-15, 4e-12)
+    rf = rf_amplitude * np.sin(2 * np.pi * RF_HZ * time)
+    baseband = gain * rf_amplitude * np.cos(2 * np.pi * IF_HZ * time + 0.3)
+    baseband += offset + ripple * np.sin(2 * np.pi * 2 * LO_HZ * time)
+    return {
+        "time": time,
+        "v(rfp)": 0.9 + rf / 2, "v(rfn)": 0.9 - rf / 2,
+        "v(bbp)": 0.5 + baseband / 2, "v(bbn)": 0.5 - baseband / 2,
+        "v(rfpsrc)": rf / 2, "v(rfnsrc)": -rf / 2,
+        "v(outp)": 1.15 + baseband / 2,
+    }
+
+
+def test_gain_known_tone(tmp_path):
+    write_raw(tmp_path / "gain.raw", [mixer_waves(2.5)])
+    figures = bench_gain.figures(str(tmp_path))
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+
+
+@pytest.mark.parametrize("small, large", [(2.5, 2.2), (2.2, 2.5)])
+def test_compression_drop_is_signed(tmp_path, small, large):
+    write_raw(tmp_path / "compression.raw", [mixer_waves(small), mixer_waves(large, rf_amplitude=0.225)])
+    figures = bench_compression.figures(str(tmp_path))
+    assert figures["drop_db"] == pytest.approx(20 * math.log10(small / large), abs=0.01)
+    swing = large * 0.225 / 2
+    assert figures["vout_max"] == pytest.approx(1.15 + 0.02 / 2 + swing, abs=0.01)
+    assert figures["vout_min"] == pytest.approx(1.15 + 0.02 / 2 - swing, abs=0.01)
+
+
+def probe_runs(loop_gains, freq):
+    """Probe vectors that make Tian's formula return the given loop gains (i = 0 in both runs)."""
+    voltage_run = {"frequency": freq.astype(complex)}
+    current_run = {"frequency": freq.astype(complex)}
+    for state, loop_gain in zip(bench_cmfb.STATES, loop_gains):
+        voltage_run[f"v(cmcx{state})"] = loop_gain / (loop_gain + 1)
+        voltage_run[f"i(vprobe{state})"] = np.zeros_like(freq, dtype=complex)
+        current_run[f"v(cmcx{state})"] = np.ones_like(freq, dtype=complex)
+        current_run[f"i(vprobe{state})"] = np.zeros_like(freq, dtype=complex)
+    return voltage_run, current_run
+
+
+def two_pole(freq, dc, first, second):
+    s = 1j * freq
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cmfb_takes_the_smaller_margin(tmp_path, order):
+    freq = np.logspace(3, 10, 600)
+    # unity near 20 MHz in both, second pole at 40 MHz and 200 MHz
+    loops = [two_pole(freq, 100.0, 2e5, 4e7), two_pole(freq, 100.0, 2e5, 2e8)]
+    loops = [loops[index] for index in order]
+    write_raw(tmp_path / "cmfb.raw", list(probe_runs(loops, freq)))
+    figures = bench_cmfb.figures(str(tmp_path))
+    margins = [180 + np.degrees(np.angle(loop[np.argmin(np.abs(np.abs(loop) - 1))])) for loop in loops]
+    assert figures["pm_deg"] == pytest.approx(min(margins), abs=1.0)
+    assert 50 < figures["pm_deg"] < 70
+
+
+def test_supply_mean(tmp_path):
+    time = np.arange(0.0, 150e-9 + 1e-15, 5e-12)
+    current = -(2.5e-3 + 0.4e-3 * np.sin(2 * np.pi * LO_HZ * time))
+    write_raw(tmp_path / "supply.raw", [{"time": time, "i(vvdd)": current}])
+    assert bench_supply.figures(str(tmp_path))["idd_ma"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_noise_figure(tmp_path):
+    gain = 2.5
+    waves = mixer_waves(gain)
+    densities = [4e-16, 2e-16]
+    plots = [waves] + [{"frequency": np.array([1e6 + 0j]), "onoise_spectrum": np.array([math.sqrt(d) + 0j])}
+                       for d in densities]
+    write_raw(tmp_path / "noise.raw", plots)
+    figures = bench_noise.figures(str(tmp_path))
+    expected = 10 * math.log10(np.mean(densities) / (2 * gain ** 2 * 4 * BOLTZMANN * 290 * 100))
+    assert figures["nf_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+BENCHES = [
+    (bench_gain, "gain.raw", lambda: [mixer_waves(2.5)]),
+    (bench_compression, "compression.raw", lambda: [mixer_waves(2.5), mixer_waves(2.2)]),
+    (bench_supply, "supply.raw", lambda: [{"time": np.linspace(0, 150e-9, 3001),
+                                            "i(vvdd)": np.full(3001, -2.5e-3)}]),
+]
+
+
+@pytest.mark.parametrize("module, name, plots", BENCHES)
+def test_missing_raw_fails(tmp_path, module, name, plots):
+    with pytest.raises(RawFileError):
+        module.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("module, name, plots", BENCHES)
+def test_truncated_raw_fails(tmp_path, module, name, plots):
+    path = tmp_path / name
+    write_raw(path, plots())
+    data = path.read_bytes()
+    path.write_bytes(data[: len(data) - 1000])
+    with pytest.raises(RawFileError):
+        module.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("module, name", [(bench_cmfb, "cmfb.raw"), (bench_noise, "noise.raw")])
+def test_missing_raw_fails_for_ac_benches(tmp_path, module, name):
+    with pytest.raises(RawFileError):
+        module.figures(str(tmp_path))
+
+
+def test_short_run_fails(tmp_path):
+    waves = mixer_waves(2.5)
+    keep = waves["time"] <= 200e-9
+    write_raw(tmp_path / "gain.raw", [{name: vector[keep] for name, vector in waves.items()}])
+    with pytest.raises(ValueError, match="window"):
+        bench_gain.figures(str(tmp_path))

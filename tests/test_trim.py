@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from benches import trim
+from measure.raw import RawFileError, read_raw
+from rawfiles import write_raw
+
+VDD = 1.62
+STEP = 2.2e-3
+
+
+def run_file(path, code, offset, dec=None, decide_at=None):
+    """One 40 ns run at a code, with LO ripple on the output and the comparator's nodes."""
+    t = np.linspace(0.0, trim.STOP, 40001)
+    ripple = 2e-3 * np.cos(2 * np.pi * 4.9e9 * t)
+    vectors = {"time": t, "v(bbp)": 0.55 + (offset + ripple) / 2, "v(bbn)": 0.55 - (offset + ripple) / 2}
+    for bit in range(trim.BITS):
+        vectors[f"v(d{bit})"] = np.full_like(t, VDD if code >> bit & 1 else 0.0)
+    vectors["v(dec)"] = np.full_like(t, VDD if dec else 0.0)
+    vectors["v(clk)"] = np.zeros_like(t)
+    high = np.zeros_like(t)
+    if decide_at is not None:
+        high = np.where(t > trim.CLK_FALL + decide_at, VDD, 0.0)
+    vectors["v(x1.xcomp.op)"] = np.zeros_like(t) if dec else high
+    vectors["v(x1.xcomp.on)"] = high if dec else np.zeros_like(t)
+    write_raw(path, vectors)
+
+
+def searched(folder, untrimmed, comparator_offset=0.0):
+    """Write the runs of an ideal search, with the output linear in the code."""
+
+    def output(code):
+        return untrimmed + STEP * (code - 32)
+
+    run_file(folder / "untrimmed.raw", 32, output(32))
+    code = 0
+    for step in range(trim.BITS):
+        trial = code | 1 << (trim.BITS - 1 - step)
+        dec = output(trial) > comparator_offset
+        run_file(folder / f"step{step + 1}.raw", trial, output(trial), dec, decide_at=3e-9)
+        if not dec:
+            code = trial
+    run_file(folder / "residual.raw", code, output(code))
+    return code, output(code)
+
+
+@pytest.mark.parametrize("untrimmed", [23.3e-3, -41.1e-3, 0.7e-3, -0.7e-3])
+def test_search_replay(tmp_path, untrimmed):
+    code, residual = searched(tmp_path, untrimmed)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["final_code"] == code
+    assert -STEP < residual <= 0
+    assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+    assert figures["untrimmed_mv"] == pytest.approx(1e3 * untrimmed, abs=1e-3)
+    assert figures["search_step_mv"] == pytest.approx(1e3 * STEP, abs=1e-3)
+    assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["undecided_steps"] == 0
+
+
+def test_comparator_offset_moves_the_code(tmp_path):
+    code, residual = searched(tmp_path, 5.1e-3, comparator_offset=3e-3)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["final_code"] == code
+    assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+    assert residual > 0
+
+
+def test_residual_at_another_code_fails(tmp_path):
+    code, residual = searched(tmp_path, 10e-3)
+    run_file(tmp_path / "residual.raw", code + 1, residual + STEP)
+    with pytest.raises(trim.TrimError, match="recorded decisions"):
+        trim.evaluate(tmp_path, VDD)
+
+
+def test_missing_step_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    (tmp_path / "step4.raw").unlink()
+    with pytest.raises(RawFileError):
+        trim.evaluate(tmp_path, VDD)
+
+
+def test_decision_between_levels_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step1.raw"
+    waves = dict(read_raw(path))
+    waves["v(dec)"] = np.full_like(waves["time"], VDD / 2)
+    write_raw(path, waves)
+    with pytest.raises(trim.TrimError, match="not a logic level"):
+        trim.evaluate(tmp_path, VDD)
