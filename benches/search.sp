@@ -4,28 +4,27 @@
 
 * timing
 * One transient holds both searches, because d_cosim does not restart on a
-* second tran. CLK rises at 150 ns and every 50 ns after, and each TEST_EN
-* rise comes 0.2 ns ahead of an edge. After each search the tester writes
-* the code back, then the code above it, so the post script can place the
-* zero crossing.
-.param tramp=20n
-.param t_test1=199.8n
-.param t_back1=600n
-.param t_next1=650n
-.param t_flip=700n
-.param t_test2=749.8n
-.param t_back2=1150n
-.param t_next2=1200n
-.param t_stop=1251n
+* second tran. The run starts from the operating point, where the bridges
+* read code 0, and the first 50 ns let the code settle. CLK rises at 50 ns
+* and every 50 ns after, and each TEST_EN rise comes 0.2 ns ahead of an
+* edge. After each search the tester writes the code back, then the code
+* above it, so the post script can place the zero crossing.
+.param t_test1=99.8n
+.param t_back1=500n
+.param t_next1=550n
+.param t_flip=600n
+.param t_test2=649.8n
+.param t_back2=1050n
+.param t_next2=1100n
 
 * 40 mV of output offset at tt, as a load-current imbalance
-.param iinj=19.2u
+.param iinj=24.7u
 
 * supplies and references
-Vvdd vdd 0 pwl(0 0 {tramp} {vdd})
+Vvdd vdd 0 {vdd}
 Vvss vss 0 0
-Ibias vdd ibias pwl(0 0 {tramp} 50u)
-Vcm cmsrc 0 pwl(0 0 {tramp} 1.15)
+Ibias vdd ibias 50u
+Vcm cmsrc 0 1.15
 Rcm cmsrc vcmref 1k
 
 * LO
@@ -43,11 +42,11 @@ Rrfn rfnb 0 50
 Crfn rfnb rfn 5p
 
 * load-current imbalance, positive then negative
-Iinjp vdd outp pwl(0 0 {tramp} {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
-Iinjn outn 0 pwl(0 0 {tramp} {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
+Iinjp vdd outp pwl(0 {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
+Iinjn outn 0 pwl(0 {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
 
 * search clock, test enable and the tester's next-code request
-Vclk clksrc 0 pulse(0 {vdd} 149.95n 100p 100p 24.9n 50n)
+Vclk clksrc 0 pulse(0 {vdd} 49.95n 100p 100p 24.9n 50n)
 Rclk clksrc clk 50
 Vten tensrc 0 pwl(0 0 {t_test1-50p} 0 {t_test1+50p} {vdd} {t_back1-50p} {vdd} {t_back1+50p} 0
 + {t_test2-50p} 0 {t_test2+50p} {vdd} {t_back2-50p} {vdd} {t_back2+50p} 0)
@@ -65,7 +64,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 save v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5p 1251n 0 10p uic
+tran 5p 1151n 0 10p
 write search.raw v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -3,16 +3,17 @@
 .include $ROOT/benches/lugmix_tester.inc
 
 * timing
-* CLK rises at 150 ns and every 50 ns after. TEST_EN is asserted 0.2 ns ahead
-* of the 200 ns edge, the worst phase for the synchroniser.
+* The common modes take 600 to 700 ns to charge the bench's blocking caps
+* from 0 V, so the search starts at 750 ns. CLK rises at 700 ns and every
+* 50 ns after. TEST_EN is asserted 0.2 ns ahead of the 750 ns edge, the
+* worst phase for the synchroniser.
 .param tramp=20n
-.param t_test=199.8n
-.param t_back=650n
-.param t_tone=760n
-.param t_stop=1001n
+.param t_test=749.8n
+.param t_back=1150n
+.param t_tone=1210n
 
 * +25 mV of output offset at tt, as a load-current imbalance
-.param iinj=12u
+.param iinj=15.5u
 
 * -40 dBm available from 100 ohm differential
 .param rf_amp=8.94m
@@ -45,7 +46,7 @@ Iinjp vdd outp pwl(0 0 {tramp} {iinj/2})
 Iinjn outn 0 pwl(0 0 {tramp} {iinj/2})
 
 * search clock and test enable
-Vclk clksrc 0 pulse(0 {vdd} 149.95n 100p 100p 24.9n 50n)
+Vclk clksrc 0 pulse(0 {vdd} 699.95n 100p 100p 24.9n 50n)
 Rclk clksrc clk 50
 Vten tensrc 0 pwl(0 0 {t_test-50p} 0 {t_test+50p} {vdd} {t_back-50p} {vdd} {t_back+50p} 0)
 Rten tensrc test_en 50
@@ -61,7 +62,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 save v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5p 1001n 0 10p uic
+tran 5p 1451n 0 10p uic
 write system.raw v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

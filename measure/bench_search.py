@@ -49,9 +49,11 @@ def search(time, waves, differential, after, vdd):
     return (t_done - t_test) / CLOCK_PERIOD, code, best, t_end
 
 
-def figures(run_dir, vdd=None):
-    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-    waves = read_raw(os.path.join(run_dir, "search.raw"))
+def figures(run_dir):
+    return evaluate(read_raw(os.path.join(run_dir, "search.raw")), float(os.environ["SIGNOFF_VDD"]))
+
+
+def evaluate(waves, vdd):
     time = waves["time"]
     differential = waves["v(bbp)"] - waves["v(bbn)"]
 

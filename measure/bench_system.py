@@ -14,16 +14,18 @@ CLOCK_PERIOD = 50e-9
 OFFSET_PERIODS = 100
 
 # bench timing, as in benches/system.sp
-T_TONE = 760e-9
-GAIN_START = 800e-9
+T_TONE = 1210e-9
+GAIN_START = 1250e-9
 
 CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
 TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 
 
-def figures(run_dir, vdd=None):
-    vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-    waves = read_raw(os.path.join(run_dir, "system.raw"))
+def figures(run_dir):
+    return evaluate(read_raw(os.path.join(run_dir, "system.raw")), float(os.environ["SIGNOFF_VDD"]))
+
+
+def evaluate(waves, vdd):
     time = waves["time"]
     differential = waves["v(bbp)"] - waves["v(bbn)"]
 
@@ -42,6 +44,7 @@ def figures(run_dir, vdd=None):
         "trim_code": trim,
         "offset_before_mv": 1e3 * before,
         "offset_mv": 1e3 * after,
+        "writeback_offset_mv": abs(1e3 * after),
     }
 
     # The gain counts only for a circuit trimmed through its own write-back path.

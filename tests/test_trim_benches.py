@@ -1,0 +1,163 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import bench_search, bench_system
+from measure.levels import bus_value, crossing
+
+VDD = 1.8
+STEP = 10e-12
+
+
+def edge(t, at, rising=True):
+    """A 100 ps logic edge centred on `at`."""
+    ramp = np.clip((t - at) / 100e-12 + 0.5, 0.0, 1.0)
+    return VDD * (ramp if rising else 1.0 - ramp)
+
+
+def pulse(t, start, stop):
+    return edge(t, start) * (1 - edge(t, stop) / VDD)
+
+
+def bus(t, changes, bits=6):
+    """Analog bits, most significant first, for a list of (time, code) changes."""
+    waves = []
+    for bit in range(bits - 1, -1, -1):
+        level = np.zeros_like(t)
+        for when, code in changes:
+            level = np.where(t >= when, VDD * ((code >> bit) & 1), level)
+        waves.append(level)
+    return waves
+
+
+# edges and buses
+
+def test_crossing_rising_and_falling():
+    t = np.arange(0, 20e-9, STEP)
+    wave = pulse(t, 5e-9, 12e-9)
+    assert crossing(t, wave, VDD / 2) == pytest.approx(5e-9, abs=1e-12)
+    assert crossing(t, wave, VDD / 2, rising=False) == pytest.approx(12e-9, abs=1e-12)
+    with pytest.raises(ValueError, match="no rising crossing"):
+        crossing(t, wave, VDD / 2, after=13e-9)
+
+
+def test_bus_order_and_levels():
+    t = np.arange(0, 10e-9, STEP)
+    assert bus_value(t, bus(t, [(0, 0b100000)]), 5e-9, VDD) == 32
+    assert bus_value(t, bus(t, [(0, 0b000001)]), 5e-9, VDD) == 1
+    half = [np.full_like(t, VDD / 2)] + bus(t, [(0, 0)], bits=5)
+    with pytest.raises(ValueError, match="not a logic level"):
+        bus_value(t, half, 5e-9, VDD)
+
+
+# system bench
+
+def system_waves(offset_after, trim_code=21, code=21):
+    t = np.arange(0, 1451e-9, STEP)
+    tone = t >= 1210e-9
+    rf = np.where(tone, 8.94e-3 * np.sin(2 * np.pi * 2.455e9 * t), 0.0)
+    baseband = np.where(tone, 22.5e-3 * np.sin(2 * np.pi * 5e6 * t), 0.0)
+    differential = np.where(t < 1150e-9, 20e-3, offset_after) + baseband
+    waves = {
+        "time": t,
+        "v(bbp)": 0.55 + differential / 2,
+        "v(bbn)": 0.55 - differential / 2,
+        "v(rfp)": 0.8 + rf / 2,
+        "v(rfn)": 0.8 - rf / 2,
+        "v(test_en)": pulse(t, 749.8e-9, 1150e-9),
+        "v(done)": pulse(t, 1100.2e-9, 1150e-9),
+    }
+    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100e-9, code), (1150e-9, 32)])):
+        waves[name] = wave
+    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100.5e-9, trim_code)])):
+        waves[name] = wave
+    return waves
+
+
+def test_system_gain_and_offsets():
+    figures = bench_system.evaluate(system_waves(-2e-3), VDD)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(22.5 / 8.94), abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["offset_before_mv"] == pytest.approx(20.0, abs=0.05)
+    assert figures["done_cycles"] == pytest.approx(7.008, abs=0.002)
+    assert figures["code"] == 21 and figures["trim_code"] == 21
+
+
+@pytest.mark.parametrize("offset", [6.5e-3, -6.5e-3])
+def test_system_prints_no_gain_when_untrimmed(offset):
+    figures = bench_system.evaluate(system_waves(offset), VDD)
+    assert "gain_db" not in figures
+    assert figures["offset_mv"] == pytest.approx(1e3 * offset, abs=0.05)
+    assert figures["writeback_offset_mv"] == pytest.approx(6.5, abs=0.05)
+
+
+def test_system_prints_no_gain_when_trim_differs():
+    figures = bench_system.evaluate(system_waves(-1e-3, trim_code=42), VDD)
+    assert "gain_db" not in figures
+
+
+def test_system_missing_done_fails():
+    waves = system_waves(-1e-3)
+    waves["v(done)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError, match="no rising crossing"):
+        bench_system.evaluate(waves, VDD)
+
+
+# search bench
+
+@pytest.mark.parametrize("offset, above, best", [(-1.0e-3, 1.2e-3, 15), (-1.5e-3, 0.5e-3, 16), (1.0e-3, 3.0e-3, 14)])
+def test_best_code(offset, above, best):
+    assert bench_search.best_code(15, offset, above) == best
+
+
+def test_best_code_wrong_sign_fails():
+    with pytest.raises(ValueError, match="falls"):
+        bench_search.best_code(15, 1e-3, -1e-3)
+
+
+def search_waves(done_first, done_second, codes=(15, 47), offsets=((-1e-3, 1.1e-3), (-0.4e-3, 1.7e-3))):
+    t = np.arange(0, 1151e-9, STEP)
+    first, second = codes
+    differential = np.select(
+        [t < 550e-9, t < 600e-9, t < 1100e-9],
+        [offsets[0][0], offsets[0][1], offsets[1][0]],
+        offsets[1][1],
+    )
+    waves = {
+        "time": t,
+        "v(bbp)": 0.55 + differential / 2,
+        "v(bbn)": 0.55 - differential / 2,
+        "v(test_en)": pulse(t, 99.8e-9, 500e-9) + pulse(t, 649.8e-9, 1050e-9),
+        "v(done)": pulse(t, done_first, 500e-9) + pulse(t, done_second, 1050e-9),
+        "v(trim_step)": pulse(t, 550e-9, 600e-9) + edge(t, 1100e-9),
+    }
+    code_changes = [(0, 32), (done_first - 1e-9, first), (500e-9, 32), (done_second - 1e-9, second), (1050e-9, 32)]
+    trim_changes = [(0, 32), (done_first + 1e-9, first), (550e-9, first + 1), (600e-9, first),
+                    (done_second + 1e-9, second), (1100e-9, second + 1)]
+    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, code_changes)):
+        waves[name] = wave
+    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, trim_changes)):
+        waves[name] = wave
+    return waves
+
+
+@pytest.mark.parametrize("done_first, done_second, cycles", [(450.2e-9, 1000.2e-9, 7.008), (400.2e-9, 1000.2e-9, 7.008), (450.2e-9, 950.2e-9, 7.008)])
+def test_search_worst_cycles_both_orders(done_first, done_second, cycles):
+    figures = bench_search.evaluate(search_waves(done_first, done_second), VDD)
+    assert figures["done_cycles"] == pytest.approx(cycles, abs=0.002)
+
+
+def test_search_code_error_both_orders():
+    first_worse = bench_search.evaluate(search_waves(450.2e-9, 1000.2e-9, offsets=((2.5e-3, 4.6e-3), (-1e-3, 1.1e-3))), VDD)
+    second_worse = bench_search.evaluate(search_waves(450.2e-9, 1000.2e-9, offsets=((-1e-3, 1.1e-3), (2.5e-3, 4.6e-3))), VDD)
+    assert first_worse["best_pos"] == 14 and first_worse["code_error"] == 1
+    assert second_worse["best_neg"] == 46 and second_worse["code_error"] == 1
+
+
+def test_search_wrong_write_back_fails():
+    waves = search_waves(450.2e-9, 1000.2e-9)
+    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(waves["time"], [(0, 32)])):
+        waves[name] = wave
+    with pytest.raises(ValueError, match="tester wrote"):
+        bench_search.evaluate(waves, VDD)
