@@ -68,3 +68,41 @@ which has no start-up to show, starts from the operating point.
 `.save` of the output nodes blocked the noise vectors, so the first noise run read
 nothing. The bench now saves `onoise_spectrum`. We also checked that the poly resistors
 make noise in these models (6.54 nV/rtHz for 2.58 kOhm, the thermal value).
+
+## DAC carries bent at the slow and fast corners
+
+The first DAC drew each bit from one multi-finger device. At ss_cold the 31 to 32 carry
+was 2.36 units and at ff_cold 1.60 units, because the kit's corner models shift the
+current of a multi-finger device by up to 4 % with nf. Every sink and the reference are
+now repeated single-finger copies of one W = 0.5 um, L = 12 um device (72 in all), and
+the switch widths scale with the bit weights so that every sink sees the same drain
+voltage. The carries are then exact to 0.05 % at all four corners without mismatch.
+
+## MSB matching
+
+With L = 8 um the MSB matched the rest of the array to 0.119 unit (sigma). L = 12 um gave
+0.078 unit on the DAC alone. In the whole circuit the 20-sample run at tt
+(`signoff sim signoff/lugmix.toml dac --corner tt --samples 20`) gave a sigma of
+0.239 mV on the 31 to 32 carry around a mean of 1.92 mV, about 0.12 unit, so the
+mismatch of the rest of the chain adds to it. L = 16 um would bring it to about
+0.09 unit at the cost of more gate capacitance on the slow DAC reference.
+
+## Comparator offset and speed
+
+A smaller input pair gave an offset sigma of 0.8 to 1.05 mV, so the pair grew to
+W = 400 um, L = 1 um (sigma 0.61 mV at tt and 0.57 mV at ss_hot over 20 samples at a 0.55 V
+input common mode, in a bench of the comparator alone). With long-channel latch devices
+the comparator never decided at ss_cold, because the PMOS and NMOS thresholds add to
+more than 1.62 V there and the latch starts in weak inversion. Minimum-length latch
+devices fixed it.
+
+## Comparator input range at ss_cold (open)
+
+At ss_cold the comparator decides in 6.5 ns at a 0.45 V input common mode, 16 ns at
+0.55 V, and not within the 25 ns low phase at 0.60 V. An L = 0.5 um, W = 600 um input pair
+still failed at 0.66 V. Mismatch spreads the output common mode at ss_cold from 1.05 to
+1.41 V (BBP and BBN from 0.32 to 0.67 V, four samples), because the common-mode loop
+gain is only about 8. In sample 1 of a two-sample trim run at ss_cold the comparator
+never decided and the residual was 11.89 mV (`signoff sim signoff/lugmix.toml trim
+--corner ss_cold --samples 2`). The fix belongs to the common-mode loop (more loop gain)
+or to the comparator's input range, and is not in this cut.
