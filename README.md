@@ -22,7 +22,32 @@ It runs from 1.62 to 1.98 V over -20 to 85 C.
                                     └─► CODE[5:0], DONE
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from `signoff run signoff/lugmix.toml` on the schematic (no
+layout is extracted yet), with the bench and corner named. A range runs over the four
+corners (tt, ss_cold, ss_hot, ff_cold) unless the row names fewer. Open rows stand in
+`signoff/pending`.
+
+| Row | Limit | Figure | Bench, corners | Status |
+|---|---|---|---|---|
+| main_tt: whole-circuit gain after power-up and trim | >= 6 dB | 7.96 dB | system, tt | met |
+| main: the same at every corner | >= 6 dB | 7.67 to 9.36 dB at tt, ss_hot, ff_cold; no gain at ss_cold | system, all | pending |
+| writeback_offset: offset after write-back, TEST_EN low | <= 6 mV | 0.48 to 1.51 mV at tt, ss_hot, ff_cold; 86.7 mV at ss_cold | system, all | pending |
+| conv_gain: RF pins to 5 MHz baseband | >= 6 dB | 7.66 (ff_cold) to 9.35 dB | gain, all | met |
+| compression: drop at -12 dBm | <= 1 dB | 0.17 to 0.50 dB (ss_hot) | compression, all | met |
+| dac_step | <= 3 mV | 1.73 to 2.25 mV (ss_hot) | dac, all | met |
+| dac_range_top | >= 50 mV | 53.6 (ff_cold) to 67.8 mV | dac, all | met |
+| dac_range_bottom | <= -50 mV | -55.3 (ff_cold) to -70.0 mV | dac, all | met |
+| residual_offset: after trim, 20 samples each | <= 6 mV | -10.8 to 26.4 mV, 5 of 40 samples outside, all at ss_cold | trim, ss_cold and ss_hot | pending |
+| untrimmed_offset (reported) | none | -13.0 to 13.5 mV | trim, ss_cold and ss_hot | stretch |
+| search_cycles: TEST_EN to DONE | <= 8 cycles | 7.01 cycles | search, all | met |
+| search_code: against the best code | <= 1 code | 1 code | search, all | met |
+| cmfb_pm: common-mode loop | >= 55 deg | 67.7 (ff_cold) to 87.8 deg | cmfb, all | met |
+| supply_current, LO drive excluded | <= 3.5 mA | 2.52 mA | supply, tt | met |
+| noise_figure: DSB at 1 MHz, an estimate from .noise | <= 16 dB | 31.5 to 32.9 dB | noise, all | stretch, unmet |
+| model_gain, iip3 | | not built yet | model | pending |
+| logic_bench, logic_reset, flow rows | | not built yet | logic, flow | pending |
 
 ## Running it
 

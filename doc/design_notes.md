@@ -106,3 +106,20 @@ gain is only about 8. In sample 1 of a two-sample trim run at ss_cold the compar
 never decided and the residual was 11.89 mV (`signoff sim signoff/lugmix.toml trim
 --corner ss_cold --samples 2`). The fix belongs to the common-mode loop (more loop gain)
 or to the comparator's input range, and is not in this cut.
+
+## The noise estimate reads the tail's flicker noise
+
+The noise bench freezes the quad in each LO state and runs `.noise` at 1 MHz, flicker
+noise included. Frozen, the quad passes the flicker noise of the tail and the Gm pair
+straight to the output, where a running mixer would move it up to the LO frequency. The
+estimate reads 31.5 to 32.9 dB over the corners (`signoff run signoff/lugmix.toml`,
+bench noise). Without that flicker term it reads about 23 dB. Both stay above the
+16 dB stretch limit, as the loads' own noise (about 17.5 dB) predicted.
+
+## The system bench at ss_cold
+
+In the first whole run (`signoff run signoff/lugmix.toml`) the system bench met its
+rows at tt, ss_hot and ff_cold, but at ss_cold the search walked up to code 60 and left
+86.7 mV after write-back, so the bench printed no gain. The search bench, which starts
+from the operating point, searched correctly at ss_cold. The comparator's input range
+at ss_cold is the suspect (see above).
