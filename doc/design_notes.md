@@ -123,3 +123,22 @@ rows at tt, ss_hot and ff_cold, but at ss_cold the search walked up to code 60 a
 86.7 mV after write-back, so the bench printed no gain. The search bench, which starts
 from the operating point, searched correctly at ss_cold. The comparator's input range
 at ss_cold is the suspect (see above).
+
+## Runs for the design review
+
+These runs answer the review findings R1 to R6. Each ran once on the schematic.
+
+| Finding | Command | Printed figures |
+|---|---|---|
+| R1 | `signoff sim signoff/lugmix.toml dac --corner tt` and `signoff sim signoff/lugmix.toml trim --corner tt --samples 3` | dac bench with the LO running: mean step 1.943 mV, largest 1.959 mV. Code-to-code step in the last two trim transients (`search_step_mv`): 1.823 to 1.967 mV, within 6.2 % of the dac bench |
+| R2, R3 | `signoff sim signoff/lugmix.toml gain --corner ss_cold` and the same for `compression` | gain_db 9.054, drop_db 0.455, V(OUTP) from 0.765 to 1.405 V at -12 dBm |
+| R2 | a copy of the compression deck with device saves, ss_cold, `--schematic` | V_DS - V_DSAT at the -12 dBm peaks: tail +129 mV, pair +67 mV, quad -36 mV while conducting, PMOS loads +70 mV |
+| R4 | a scratch AC bench of the Gm pair with its tail halves and the bias cell, drains held at 0.517 V, tt | G_m 2.314 mS at DC and 2.615 mS at 2.455 GHz (+1.06 dB, 14 degrees of lead) |
+| R5 | `signoff sim signoff/lugmix.toml search --corner tt` (TEST_EN 0.2 ns before a rising edge) | done_cycles 7.009, code_error 1 |
+| R6 | `signoff sim signoff/lugmix.toml dac --corner tt --samples 20` | sigma of the carry steps: 0.106 mV (7 to 8), 0.160 (15 to 16), 0.128 (23 to 24), 0.239 (31 to 32), 0.131 (39 to 40), 0.154 (47 to 48), 0.129 mV (55 to 56); the 31 to 32 carry ran from 1.395 to 2.347 mV around a mean of 1.92 mV |
+
+The output stack holds at 1.62 V and ss_cold. The drop at -12 dBm is 0.46 dB against the
+1 dB limit. The quad enters triode by 36 mV at the combined LO and RF peaks, where the
+pair drain reaches 0.77 V while V(OUTP) falls to 0.765 V. The R6 run also shows that the
+whole circuit's mismatch moves the step from 1.55 to 2.07 mV, so one sample reached only
+46.5 mV of range at code 63. The dac rows run without mismatch and do not see this.
