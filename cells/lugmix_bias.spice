@@ -16,12 +16,15 @@ XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=10
 XMPA GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMPB VBTAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMPC GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* 162.5 uA more into the replica, for its area
+XMPE D VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162.5 L=1 nf=13 ad=25.38 as=25.38 pd=16.56 ps=16.56
 * 4 uA into the DAC reference
 XMPI IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail replica
-* tail density at the sum of the replica currents
-XMTR D VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.25 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* tail density at the sum of the replica currents. Its V_th mismatch moves the
+* whole tail current against the fixed loads, so it needs the area.
+XMTR D VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
 * drops V_GS minus the wanted tail V_DS
 XRLV VBTAIL D VSS sky130_fd_pr__res_high_po W=1.41 L=165
 * makes the replica a plain diode above a few MHz, so the tail gate stays quiet

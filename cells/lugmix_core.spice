@@ -2,9 +2,11 @@
 .subckt lugmix_core VDD VSS RFP RFN LOP LON OUTP OUTN CMS CMC VBTAIL VBP
 
 * tail halves
-* 0.8 mA each at a V_DS of 0.2 to 0.27 V, so low V_DSAT
-XMT1 SP VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=0.25 nf=16 ad=27.84 as=31.32 pd=4.64 ps=29.22
-XMT2 SN VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=0.25 nf=16 ad=27.84 as=31.32 pd=4.64 ps=29.22
+* 0.8 mA each at a V_DS of 0.2 to 0.27 V, so low V_DSAT. L = 0.5 um lets the
+* replica match them. A longer or wider tail bypasses R_S at the RF and fails
+* compression at ss_hot.
+XMT1 SP VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=16 ad=27.84 as=31.32 pd=4.64 ps=29.22
+XMT2 SN VBTAIL VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=16 ad=27.84 as=31.32 pd=4.64 ps=29.22
 
 * degenerated pair
 * R_S sets G_m near 2.6 mS at the RF, 2.3 mS at DC

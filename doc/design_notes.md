@@ -96,16 +96,36 @@ the comparator never decided at ss_cold, because the PMOS and NMOS thresholds ad
 more than 1.62 V there and the latch starts in weak inversion. Minimum-length latch
 devices fixed it.
 
-## Comparator input range at ss_cold (open)
+## The comparator stalled at ss_cold because the tail replica was too small
 
 At ss_cold the comparator decides in 6.5 ns at a 0.45 V input common mode, 16 ns at
 0.55 V, and not within the 25 ns low phase at 0.60 V. An L = 0.5 um, W = 600 um input pair
-still failed at 0.66 V. Mismatch spreads the output common mode at ss_cold from 1.05 to
-1.41 V (BBP and BBN from 0.32 to 0.67 V, four samples), because the common-mode loop
-gain is only about 8. In sample 1 of a two-sample trim run at ss_cold the comparator
-never decided and the residual was 11.89 mV (`signoff sim signoff/lugmix.toml trim
---corner ss_cold --samples 2`). The fix belongs to the common-mode loop (more loop gain)
-or to the comparator's input range, and is not in this cut.
+still failed at 0.66 V. In trim runs at ss_cold many samples never decided and left 11 to
+26 mV, because mismatch spread the output common mode from 1.05 to 1.49 V (BBP and BBN
+from 0.32 to 0.75 V in an operating point over 10 samples).
+
+An operating point of the whole circuit over 10 samples at ss_cold, with the mismatch of
+one group of devices switched off at a time, found the cause. The tail replica
+(W = 9 um, L = 0.25 um, about 2.8 mV of V_th sigma) moved the whole 1.6 mA tail against
+the fixed loads, and the supply current with it by 0.09 mA (sigma). The CMFB-driven part
+of the loads spans only about 0.2 mA in all, and the loop gain of 8 leaves the rest on the
+output. Without the replica's mismatch the common-mode sigma fell from
+0.18 V to 0.057 V, and no other group moved it by more than a few mV.
+
+The tail halves are now L = 0.5 um, and the replica is W = 48 um, L = 0.5 um at the same
+density. A fourth PMOS source of 162.5 uA raises the replica current to 200 uA, so the
+tail ratio is 4 and the supply takes 0.19 mA more (2.71 mA at tt). The level-shift
+resistor is unchanged, because the tail V_GS barely moved. Over 20 samples at ss_cold the
+output common mode now spans 1.04 to 1.17 V and BBP and BBN 0.31 to 0.44 V. In the trim run
+(`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 20`) every step of every
+sample decided within 6.1 ns, and the residual stayed between -2.23 and 0.68 mV.
+
+Two larger tails failed. With W = 768 um, L = 1 um the replica matched better (sigma
+0.029 V) but the tail's drain capacitance bypassed R_S at the RF. The gain rose to
+13.5 dB at tt and compression to 1.39 dB. W = 192 um, L = 1 um kept the capacitance but
+ran the tail near triode at ss_hot, and its low output resistance did the same (11.3 dB,
+1.26 dB of compression at ss_hot). L = 0.5 um costs 0.12 dB of compression at ss_hot
+(0.62 dB) and nothing elsewhere.
 
 ## The noise estimate reads the tail's flicker noise
 
@@ -122,7 +142,7 @@ In the first whole run (`signoff run signoff/lugmix.toml`) the system bench met 
 rows at tt, ss_hot and ff_cold, but at ss_cold the search walked up to code 60 and left
 86.7 mV after write-back, so the bench printed no gain. The search bench, which starts
 from the operating point, searched correctly at ss_cold. The comparator's input range
-at ss_cold is the suspect (see above).
+at ss_cold was the suspect.
 
 ## Runs for the design review
 
