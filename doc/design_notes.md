@@ -141,8 +141,9 @@ bench noise). Without that flicker term it reads about 23 dB. Both stay above th
 In the first whole run (`signoff run signoff/lugmix.toml`) the system bench met its
 rows at tt, ss_hot and ff_cold, but at ss_cold the search walked up to code 60 and left
 86.7 mV after write-back, so the bench printed no gain. The search bench, which starts
-from the operating point, searched correctly at ss_cold. The comparator's input range
-at ss_cold was the suspect.
+from the operating point, searched correctly at ss_cold. After the larger tail replica
+went in, the same bench at ss_cold searched to code 18 and left -1.90 mV after write-back,
+with 9.01 dB of gain (`signoff sim signoff/lugmix.toml system --corner ss_cold`).
 
 ## Runs for the design review
 
