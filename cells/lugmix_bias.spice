@@ -66,4 +66,10 @@ XMKS2 KRF POR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 XRKRF KRF GRF VSS sky130_fd_pr__res_high_po W=1.41 L=8
 XMKS3 KLO POR VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRKLO KLO GLO VSS sky130_fd_pr__res_high_po W=1.41 L=6
+
+* estimated wire loads
+CWD D VSS 10f
+CWGRF GRF VSS 5f
+CWGLO GLO VSS 5f
+CWX X VSS 5f
 .ends lugmix_bias

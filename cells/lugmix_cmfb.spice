@@ -11,4 +11,8 @@ XRD2 S2 TAIL VSS sky130_fd_pr__res_high_po W=1.41 L=4
 * diode at the load density, so CMC tracks the loads
 XMD1 CMC CMC VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=8.7 as=8.7 pd=11.74 ps=11.74
 XMD2 XD XD VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=8.7 as=8.7 pd=11.74 ps=11.74
+
+* estimated wire loads
+CWTAIL TAIL VSS 5f
+CWXD XD VSS 5f
 .ends lugmix_cmfb
