@@ -88,3 +88,30 @@ named here are recorded with their figures in ``doc/design_notes.md``.
      - minor
      - None fits the headroom of R2. The stretch row is printed as unmet.
      - noise_figure (stretch), an estimate from .noise.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With +25 mV injected at tt the search ends near code 20. If TRIM were wired in
+       reverse bit order, the written-back code would act as about code 10 and leave
+       some -21 mV, while the gain stays near 8 dB. The offset was only printed, so
+       main_tt and main would still pass.
+     - major
+     - The system bench prints no gain unless the offset after write-back, with
+       TEST_EN low, is within the residual_offset limit and the code on TRIM equals the
+       searched code. The same offset is judged at every corner by the project's own
+       row writeback_offset.
+     - main_tt, main and writeback_offset, with tests of the gating in
+       tests/test_trim_benches.py. The reversed-TRIM logic fault is not built yet.
