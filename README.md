@@ -24,30 +24,34 @@ It runs from 1.62 to 1.98 V over -20 to 85 C.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lugmix.toml` on the schematic (no
-layout is extracted yet), with the bench and corner named. A range runs over the four
-corners (tt, ss_cold, ss_hot, ff_cold) unless the row names fewer. Open rows stand in
-`signoff/pending`.
+Every figure below comes from one `signoff run signoff/lugmix.toml` in `.ci/run` on a
+clean clone of commit 18637a2, on the schematic (no layout is extracted yet). Each row
+names its bench, and a range runs over the corners named. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). Open
+rows stand in `signoff/pending`.
 
 | Row | Limit | Figure | Bench, corners | Status |
 |---|---|---|---|---|
-| main_tt: whole-circuit gain after power-up and trim | >= 6 dB | 7.96 dB | system, tt | met |
-| main: the same at every corner | >= 6 dB | 7.67 to 9.36 dB at tt, ss_hot, ff_cold; no gain at ss_cold | system, all | pending |
-| writeback_offset: offset after write-back, TEST_EN low | <= 6 mV | 0.48 to 1.51 mV at tt, ss_hot, ff_cold; 86.7 mV at ss_cold | system, all | pending |
-| conv_gain: RF pins to 5 MHz baseband | >= 6 dB | 7.66 (ff_cold) to 9.35 dB | gain, all | met |
-| compression: drop at -12 dBm | <= 1 dB | 0.17 to 0.50 dB (ss_hot) | compression, all | met |
-| dac_step | <= 3 mV | 1.73 to 2.25 mV (ss_hot) | dac, all | met |
-| dac_range_top | >= 50 mV | 53.6 (ff_cold) to 67.8 mV | dac, all | met |
-| dac_range_bottom | <= -50 mV | -55.3 (ff_cold) to -70.0 mV | dac, all | met |
-| residual_offset: after trim, 20 samples each | <= 6 mV | -10.8 to 26.4 mV, 5 of 40 samples outside, all at ss_cold | trim, ss_cold and ss_hot | pending |
-| untrimmed_offset (reported) | none | -13.0 to 13.5 mV | trim, ss_cold and ss_hot | stretch |
-| search_cycles: TEST_EN to DONE | <= 8 cycles | 7.01 cycles | search, all | met |
-| search_code: against the best code | <= 1 code | 1 code | search, all | met |
-| cmfb_pm: common-mode loop | >= 55 deg | 67.7 (ff_cold) to 87.8 deg | cmfb, all | met |
-| supply_current, LO drive excluded | <= 3.5 mA | 2.52 mA | supply, tt | met |
-| noise_figure: DSB at 1 MHz, an estimate from .noise | <= 16 dB | 31.5 to 32.9 dB | noise, all | stretch, unmet |
-| model_gain, iip3 | | not built yet | model | pending |
-| logic_bench, logic_reset, flow rows | | not built yet | logic, flow | pending |
+| main_tt: whole-circuit gain after power-up and trim | >= 6 dB | 7.97 dB | system, tt | met |
+| main: the same at every corner | >= 6 dB | 7.46 (ff_cold) to 9.88 dB | system, all four | met |
+| writeback_offset: offset after write-back, TEST_EN low | <= 6 mV | 0.47 to 1.90 mV (ss_cold) | system, all four | met |
+| conv_gain: RF pins to 5 MHz baseband | >= 6 dB | 7.46 (ff_cold) to 9.88 dB | gain, all four | met |
+| compression: drop at -12 dBm | <= 1 dB | 0.18 to 0.65 dB (ss_hot) | compression, all four | met |
+| dac_step | <= 3 mV | 1.71 to 2.23 mV (ss_hot) | dac, all four | met |
+| dac_range_top | >= 50 mV | 52.8 (ff_cold) to 67.3 mV | dac, all four | met |
+| dac_range_bottom | <= -50 mV | -54.5 (ff_cold) to -69.5 mV | dac, all four | met |
+| residual_offset: after trim, 20 samples at each corner | <= 6 mV | -2.39 to 0.67 mV | trim, ss_cold and ss_hot | met |
+| untrimmed_offset: before trim, same samples | reported | -11.3 to 14.0 mV | trim, ss_cold and ss_hot | reported |
+| search_cycles: TEST_EN to DONE, +40 and -40 mV | <= 8 cycles | 7.01 cycles | search, all four | met |
+| search_code: against the best code | <= 1 code | 1 code | search, all four | met |
+| cmfb_pm: common-mode loop | >= 55 deg | 65.5 (ff_cold) to 81.8 deg | cmfb, all four | met |
+| supply_current, LO drive excluded | <= 3.5 mA | 2.71 mA | supply, tt | met |
+| noise_figure: DSB at 1 MHz, an estimate from .noise | <= 16 dB | 28.8 to 31.0 dB | noise, all four | stretch, unmet |
+| model_gain and iip3 | | not built yet | model | pending |
+| logic_bench, logic_reset and the three flow rows | | not built yet | logic, flow | pending |
+
+With +25 mV injected at the load, the system bench at tt searches to code 19 and leaves
+-0.47 mV after the code is written back on TRIM.
 
 ## Running it
 
