@@ -76,7 +76,8 @@ the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3.11 with numpy, scipy a
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the analog top `lugmix.spice` |
 | benches/ | ngspice decks, the trim command, and the controller and tester glue |
-| rtl/ | the controller and its d_cosim wrapper |
+| rtl/ | the controller |
+| tb/ | the controller with the tester's write-back, wrapped for d_cosim |
 | measure/ | Python measurements behind the benches |
 | tests/ | pytest for the measurements, with tests/cases, tests/fixtures and tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
