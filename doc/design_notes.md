@@ -148,7 +148,9 @@ with 9.01 dB of gain (`signoff sim signoff/lugmix.toml system --corner ss_cold`)
 
 ## Runs for the design review
 
-These runs answer the review findings R1 to R6. Each ran once on the schematic.
+These runs answer the review findings R1 to R6. Each ran once on the schematic, with
+the cells as they stood before the larger tail replica went in (commit 8b8a65f), and was
+not repeated after it.
 
 | Finding | Command | Printed figures |
 |---|---|---|
