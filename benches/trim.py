@@ -14,8 +14,8 @@ if str(ROOT) not in sys.path:
 
 from measure.offset import mean_over_periods  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
+from measure.signals import LO_PERIOD  # noqa: E402
 
-LO_PERIOD = 1.0 / 2.45e9
 BITS = 6
 
 # every transient is 40 ns from its own operating point

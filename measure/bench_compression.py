@@ -5,8 +5,9 @@ import os
 
 import numpy as np
 
-from measure.bench_gain import IF_HZ, START, conversion_gain
+from measure.bench_gain import START, conversion_gain
 from measure.raw import read_raw_plots
+from measure.signals import IF_HZ
 
 
 def figures(run_dir):

@@ -6,8 +6,7 @@ import numpy as np
 
 from measure.offset import mean_over_periods
 from measure.raw import read_raw
-
-LO_PERIOD = 1.0 / 2.45e9
+from measure.signals import LO_PERIOD
 
 # must match the code counter in benches/dac.sp
 FIRST_END = 65e-9

@@ -4,11 +4,8 @@ import math
 import os
 
 from measure.raw import read_raw
+from measure.signals import IF_HZ, RF_HZ
 from measure.tone import tone_fit
-
-LO_HZ = 2.45e9
-RF_HZ = 2.455e9
-IF_HZ = RF_HZ - LO_HZ
 
 # The first 100 ns let the baseband settle after the operating point.
 START = 100e-9

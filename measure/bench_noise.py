@@ -5,9 +5,10 @@ import os
 
 import numpy as np
 
-from measure.bench_gain import IF_HZ, RF_HZ, START, RF_PERIODS, IF_PERIODS
+from measure.bench_gain import IF_PERIODS, RF_PERIODS, START
 from measure.noise import dsb_noise_figure
 from measure.raw import read_raw_plots
+from measure.signals import IF_HZ, RF_HZ
 from measure.tone import tone_fit
 
 

@@ -5,14 +5,10 @@ import os
 from measure.levels import bus_value, crossing
 from measure.offset import mean_over_periods
 from measure.raw import read_raw
+from measure.signals import CLOCK_PERIOD, CODE_BITS, LO_PERIOD, TRIM_BITS
 from measure.worst import worst
 
-LO_PERIOD = 1 / 2.45e9
-CLOCK_PERIOD = 50e-9
 OFFSET_PERIODS = 50
-
-CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
-TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 
 
 def best_code(code, offset, offset_above):

@@ -4,8 +4,8 @@ import os
 
 from measure.offset import mean_over_periods
 from measure.raw import read_raw
+from measure.signals import LO_PERIOD
 
-LO_PERIOD = 1.0 / 2.45e9
 PERIODS = 196
 
 

@@ -8,17 +8,13 @@ from measure.levels import bus_value, crossing
 from measure.limits import bound
 from measure.offset import mean_over_periods
 from measure.raw import read_raw
+from measure.signals import CLOCK_PERIOD, CODE_BITS, LO_PERIOD, TRIM_BITS
 
-LO_PERIOD = 1 / 2.45e9
-CLOCK_PERIOD = 50e-9
 OFFSET_PERIODS = 100
 
 # bench timing, as in benches/system.sp
 T_TONE = 1210e-9
 GAIN_START = 1250e-9
-
-CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
-TRIM_BITS = [f"v(trim{bit})" for bit in range(5, -1, -1)]
 
 
 def figures(run_dir):
