@@ -25,7 +25,7 @@ It runs from 1.62 to 1.98 V over -20 to 85 C.
 ## Results
 
 Every figure below comes from one `signoff run signoff/lugmix.toml` in `.ci/run` on a
-clean clone of commit 18637a2, on the schematic (no layout is extracted yet). Each row
+clean clone of commit 702e561, on the schematic (no layout is extracted yet). Each row
 names its bench, and a range runs over the corners named. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -20 C). Open
 rows stand in `signoff/pending`.
