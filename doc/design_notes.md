@@ -134,8 +134,9 @@ noise included. Frozen, the quad passes the flicker noise of the tail and the Gm
 straight to the output, where a running mixer would move it up to the LO frequency. The
 estimate read 31.5 to 32.9 dB over the corners in the first whole run, and 28.8 to
 31.0 dB after the common-mode fix (`signoff run signoff/lugmix.toml` in `.ci/run`,
-commits 18637a2 and 702e561, bench noise). Without that flicker term the first cut read about 23 dB. Both stay above the
-16 dB stretch limit, as the loads' own noise (about 17.5 dB) predicted.
+commits 18637a2 and 702e561, bench noise). Without that flicker term the first cut
+read about 23 dB. Both stay above the 16 dB stretch limit, as the loads' own noise
+(about 17.5 dB) predicted.
 
 ## The system bench at ss_cold
 
