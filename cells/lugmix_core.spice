@@ -39,13 +39,4 @@ XRSEN2 CMS OUTN VSS sky130_fd_pr__res_high_po W=2.85 L=20
 XCOP OUTP VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCON OUTN VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
-* estimated wire loads
-CWSP SP VSS 10f
-CWSN SN VSS 10f
-CWDP DP VSS 10f
-CWDN DN VSS 10f
-CWLOP LOP VSS 20f
-CWLON LON VSS 20f
-CWRFP RFP VSS 10f
-CWRFN RFN VSS 10f
 .ends lugmix_core

@@ -1,0 +1,47 @@
+"""Generates doc/lugmix_core_layout.png from build/gds/lugmix_core.gds."""
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/gds/lugmix_core.gds"
+PNG = "doc/lugmix_core_layout.png"
+
+# layer, datatype, fill colour
+LAYERS = [
+    (64, 20, 0x8080ff),  # nwell
+    (65, 20, 0x40c040),  # diffusion
+    (66, 20, 0xd04040),  # poly
+    (67, 20, 0x9b59b6),  # local interconnect
+    (68, 20, 0x3070f0),  # metal1
+    (69, 20, 0xe0a020),  # metal2
+    (70, 20, 0x20b0b0),  # metal3
+    (71, 20, 0xb04080),  # metal4
+    (89, 44, 0x606060),  # MIM
+]
+
+
+def main(gds=GDS, png=PNG, width="1600"):
+    width = int(width)
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.clear_layers()
+    for layer, datatype, colour in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = 5
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
