@@ -20,6 +20,44 @@ $(BUILD)/rtl/lugmix_tester.vvp: tb/lugmix_tester_cosim.sv rtl/lugmix_ctrl.sv
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# mixer core layout, drawn by Magic from the kit's device generators
+# It is always rebuilt, because that takes a second and a planted fault edits the script.
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p $(BUILD)/gds
+	rm -f $(BUILD)/gds/lugmix_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lugmix_core.tcl < /dev/null > $(BUILD)/gds/lugmix_core.log 2>&1
+	test -s $(BUILD)/gds/lugmix_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
+
+# mismatch runs too long for CI, 20 samples at each of their corners
+.PHONY: mismatch dac-mismatch comp-offset
+
+mismatch: dac-mismatch comp-offset
+
+dac-mismatch: deps layout
+	signoff sim signoff/mismatch/lugmix.toml dac_codes --samples 20
+
+comp-offset: deps layout
+	signoff sim signoff/mismatch/lugmix.toml comp_offset --samples 20
+
+# each block's shortest bench once at every crossing, outside CI
+# The comparator runs as the trim bench's nominal sample. SIM_FLAGS can hold -j N.
+CROSSINGS := ss_cold,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_CONFIG := signoff/crossings/lugmix_crossings.toml
+SIM_FLAGS ?=
+
+.PHONY: crossings
+
+crossings: deps rtl layout
+	@status=0; \
+	signoff sim $(SIM_FLAGS) $(CROSSING_CONFIG) gain compression dac cmfb startup --corner $(CROSSINGS) || status=1; \
+	signoff sim $(SIM_FLAGS) $(CROSSING_CONFIG) trim --samples 0 --corner $(CROSSINGS) || status=1; \
+	exit $$status
+
 # whole circuit at typical, then the tests and every configuration's sign-off
 .PHONY: main test signoff
 
@@ -28,7 +66,7 @@ main: deps rtl
 
 test: deps rtl pytest signoff
 
-signoff: deps rtl
+signoff: deps rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -50,7 +50,7 @@ Vten test_en 0 0
 x1b vdd vss ibias1 rfp1 rfn1 lop1 lon1 vbtail1 vbn1 vbp1 idac1 lugmix_bias
 x1c vdd vss rfp1 rfn1 lop1 lon1 outp1 outn1 cms1 cmcy1 vbtail1 vbp1 lugmix_core
 x1f vdd vss cms1 vcmref1 cmcx1 vbn1 lugmix_cmfb
-x1d vdd vss d0 d0 d0 d0 d0 d5 outp1 outn1 idac1 lugmix_dac
+x1d vdd vss d0 d0 d0 d0 d0 d5 outp1 outn1 idac1 test_en lugmix_dac
 x1u vdd vss outp1 outn1 bbp1 bbn1 vbn1 lugmix_buf
 x1k vdd vss bbp1 bbn1 clk test_en dec1 lugmix_comp
 Cbbp1 bbp1 0 2p
@@ -62,7 +62,7 @@ Iprobe1 0 cmcx1 dc 0 ac {iac}
 x2b vdd vss ibias2 rfp2 rfn2 lop2 lon2 vbtail2 vbn2 vbp2 idac2 lugmix_bias
 x2c vdd vss rfp2 rfn2 lop2 lon2 outp2 outn2 cms2 cmcy2 vbtail2 vbp2 lugmix_core
 x2f vdd vss cms2 vcmref2 cmcx2 vbn2 lugmix_cmfb
-x2d vdd vss d0 d0 d0 d0 d0 d5 outp2 outn2 idac2 lugmix_dac
+x2d vdd vss d0 d0 d0 d0 d0 d5 outp2 outn2 idac2 test_en lugmix_dac
 x2u vdd vss outp2 outn2 bbp2 bbn2 vbn2 lugmix_buf
 x2k vdd vss bbp2 bbn2 clk test_en dec2 lugmix_comp
 Cbbp2 bbp2 0 2p

@@ -6,7 +6,7 @@
 xbias VDD VSS IBIAS RFP RFN LOP LON VBTAIL VBN VBP IDAC lugmix_bias
 xcore VDD VSS RFP RFN LOP LON OUTP OUTN CMS CMC VBTAIL VBP lugmix_core
 xcmfb VDD VSS CMS VCMREF CMC VBN lugmix_cmfb
-xdac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC lugmix_dac
+xdac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC TEST_EN lugmix_dac
 xbuf VDD VSS OUTP OUTN BBP BBN VBN lugmix_buf
 xcomp VDD VSS BBP BBN CLK TEST_EN DEC lugmix_comp
 

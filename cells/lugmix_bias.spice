@@ -13,11 +13,22 @@ XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.5
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
 
 * PMOS sources
-XMPA GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* 50 uA each into the RF and LO replicas, as four units of the 12.5 uA source so
+* that each replica diode keeps its density. The bench's blocking caps on the pins
+* charge from these feeds, and 12.5 uA took over 1 us at ss_cold.
+XMPA1 GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPA2 GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPA3 GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPA4 GRF VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMPB VBTAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMPC GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
-* 162.5 uA more into the replica, for its area
-XMPE D VBP VDD VDD sky130_fd_pr__pfet_01v8 W=162.5 L=1 nf=13 ad=25.38 as=25.38 pd=16.56 ps=16.56
+XMPC1 GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPC2 GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPC3 GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMPC4 GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* the rest of the replica's 200 uA, for its area. 2.9 um above the 87.5 uA that the
+* sum asks for, because XMPA and XMPC lose that much to their small V_SD, and the
+* output common mode follows VBTAIL at about 30 mV per mV.
+XMPE D VBP VDD VDD sky130_fd_pr__pfet_01v8 W=90.4 L=1 nf=7 ad=14.98 as=14.98 pd=15.23 ps=15.23
 * 4 uA into the DAC reference
 XMPI IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -31,17 +42,25 @@ XRLV VBTAIL D VSS sky130_fd_pr__res_high_po W=1.41 L=165
 XCLV VBTAIL D sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * RF common mode
-* pair density
-XMPR GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair density, repeated rather than drawn with fingers, because a four-finger
+* diode sat 12 mV lower at ss_cold
+XMPR1 GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR2 GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR3 GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR4 GRF GRF D VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRF1 GRF RFP VSS sky130_fd_pr__res_high_po W=1.41 L=15
 XRF2 GRF RFN VSS sky130_fd_pr__res_high_po W=1.41 L=15
 
 * LO common mode
 * quad density
-XMQR GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pair V_DS above the tail replica
-XRX X D VSS sky130_fd_pr__res_high_po W=1.41 L=81
-* keeps the LO feed stiff while the pins charge, since XRX alone would add 20 kOhm to it
+XMQR1 GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQR2 GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQR3 GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQR4 GLO GLO X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair V_DS above the tail replica, a quarter of the first cut's value at four times
+* the current. Its resistance times the 10 pF of LO blocking caps was a 230 ns tail.
+XRX X D VSS sky130_fd_pr__res_high_po W=1.41 L=19.3
+* keeps the LO feed stiff while the pins charge
 XCX X D sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XRL1 GLO LOP VSS sky130_fd_pr__res_high_po W=1.41 L=15
 XRL2 GLO LON VSS sky130_fd_pr__res_high_po W=1.41 L=15

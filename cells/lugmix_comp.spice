@@ -26,10 +26,14 @@ XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=400 L=1 nf=40 ad=58 as=60.9 pd=411
 * regenerative latch
 * ON rises when V(BBP) > V(BBN). Minimum length keeps the thresholds low, since
 * |Vtp| + Vtn exceeds VDD at ss_cold and regeneration starts in weak inversion.
-XM3 OP ON XP VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM4 ON OP XN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Widths are four times the first cut's 8 and 4 um, whose threshold mismatch set most
+* of the offset in place (sigma 0.60 mV at ss_cold and 0.71 mV at ss_hot, mean
+* +0.21 mV over 20 samples). Near the threshold the latch then takes up to 15 ns at
+* ss_cold, still inside the 25 ns low phase.
+XM3 OP ON XP VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM4 ON OP XN VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * reset switches
 XR1 XP RST VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

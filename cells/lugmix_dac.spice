@@ -1,8 +1,11 @@
 * lugmix offset DAC, binary-weighted sinks steered to the mixer load
-.subckt lugmix_dac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC
+.subckt lugmix_dac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC TEST_EN
 
 * reference diode
-* Eight copies of the unit sink take the 4 uA from IDAC, so a unit is 0.5 uA.
+* Seven unit copies and a quarter unit (four copies in series) take the 4 uA from IDAC,
+* so a unit is 4 uA / 7.25 = 0.55 uA. With eight copies (0.5 uA) a 20-sample mismatch
+* run reached only 48.8 mV of range at ff_cold and at most a 2.50 mV step at ss_hot.
+* The ratio 8 / 7.25 places both about 8 % inside their limits.
 * Every sink and the reference are copies of one single-finger unit, as the corner
 * models of the kit move the current of a multi-finger device by up to 4 % with nf and
 * would bend the major carries at ss and ff. L = 12 um holds the MSB within
@@ -14,7 +17,10 @@ XMREF3 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.1
 XMREF4 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF5 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF6 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREF7 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7A IDAC IDAC RQ1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7B RQ1 IDAC RQ2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7C RQ2 IDAC RQ3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7D RQ3 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * weighted sinks
 XMS0_0 S0 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -84,6 +90,18 @@ XMS5_31 S5 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.14
 * fixed unit, always on OUTP
 XMSF SF IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMCF OUTP VDD SF VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* test-mode half step
+* While TEST_EN is high one more unit sinks from OUTP and lowers V(BBP) - V(BBN) by half
+* a step, so the search ends on the code nearest zero rather than the one below it.
+* Outside test mode the unit is steered to VDD, so the trim code alone sets the output.
+XMST ST IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTO OUTP TT ST VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTV VDD TB ST VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTBP TB TEST_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTBN TB TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTTP TT TB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTTN TT TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * steering pairs
 * A set bit sinks from OUTN. An on switch runs as a cascode over its sink, and the

@@ -97,11 +97,11 @@ proc ring {kind x1 y1 x2 y2} {
 #
 # A row is a list of parts {name device w l nf}, placed left to right at one
 # centre height and centred on x = 0. Strips 0, 2, 4 ... of a part are its
-# source, the odd ones its drain. Gate contacts: at L = 0.15 the kit
+# source, the odd ones its drain. Gate contacts: below L = 0.26 the kit
 # alternates them, even fingers below and odd fingers above; longer gates
 # have them at both ends.
 
-set pitch [dict create 0.15 0.48 0.5 0.79 1 1.29]
+set pitch [dict create 0.15 0.48 0.2 0.49 0.5 0.79 1 1.29]
 set padgap [dict create nfet_01v8 0.16 pfet_01v8 0.205]
 set part [dict create]
 
@@ -199,10 +199,10 @@ row [list {DG1 nfet_01v8 8 0.15 2} {G1A nfet_01v8 8 0.15 4} {G2A nfet_01v8 8 0.1
           {G2B nfet_01v8 8 0.15 4} {G1B nfet_01v8 8 0.15 4} {DG2 nfet_01v8 8 0.15 2}] $cyG $gap
 
 set cyQ 46
-row [list {DQ1 nfet_01v8 8 0.15 2} {Q1A nfet_01v8 8 0.15 2} {Q2A nfet_01v8 8 0.15 2} \
-          {Q3A nfet_01v8 8 0.15 2} {Q4A nfet_01v8 8 0.15 2} {Q4B nfet_01v8 8 0.15 2} \
-          {Q3B nfet_01v8 8 0.15 2} {Q2B nfet_01v8 8 0.15 2} {Q1B nfet_01v8 8 0.15 2} \
-          {DQ2 nfet_01v8 8 0.15 2}] $cyQ $gap
+row [list {DQ1 nfet_01v8 8 0.2 2} {Q1A nfet_01v8 8 0.2 2} {Q2A nfet_01v8 8 0.2 2} \
+          {Q3A nfet_01v8 8 0.2 2} {Q4A nfet_01v8 8 0.2 2} {Q4B nfet_01v8 8 0.2 2} \
+          {Q3B nfet_01v8 8 0.2 2} {Q2B nfet_01v8 8 0.2 2} {Q1B nfet_01v8 8 0.2 2} \
+          {DQ2 nfet_01v8 8 0.2 2}] $cyQ $gap
 
 # PMOS loads
 #
@@ -407,10 +407,10 @@ foreach {side x} [list -1 $xSP 1 [expr {-$xSP}]] {
 # inner two in use and the outer two shorted to the ring as dummies
 set cyS [expr {$ytP + 16}]
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 RSEN l 20 nx 4 guard 1 viagl 100 viagr 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_2p85 RSEN l 16.5 nx 4 guard 1 viagl 100 viagr 100
 centre RSEN 0 $cyS
-set ySt [expr {$cyS + 11}]
-set ySb [expr {$cyS - 11}]
+set ySt [expr {$cyS + 9.25}]
+set ySb [expr {$cyS - 9.25}]
 hwire m1 -1.665 1.665 $ySt 1.0
 foreach {x net} {-1.665 OUTP 1.665 OUTN} {
     via1 $x $ySb

@@ -9,11 +9,26 @@ VDD = 1.62
 STEP = 2.2e-3
 
 
-def run_file(path, code, offset, dec=None, decide_at=None):
-    """One 40 ns run at a code, with LO ripple on the output and the comparator's nodes."""
-    t = np.linspace(0.0, trim.STOP, 40001)
+TAU = 4e-9
+
+
+def window_lag(lag):
+    """How far the 8-period mean before the CLK fall sits from the final value, for a lag at the fall."""
+    width = trim.SETTLED_PERIODS * trim.LO_PERIOD
+    return lag * TAU / width * (np.exp(width / TAU) - 1)
+
+
+def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.STOP):
+    """One run at a code, with LO ripple on the output and the comparator's nodes.
+
+    With lag the output is still settling, lag away from offset at the CLK fall.
+    """
+    t = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
     ripple = 2e-3 * np.cos(2 * np.pi * 4.9e9 * t)
-    vectors = {"time": t, "v(bbp)": 0.55 + (offset + ripple) / 2, "v(bbn)": 0.55 - (offset + ripple) / 2}
+    level = np.full_like(t, offset)
+    if lag is not None:
+        level = offset + lag * np.exp(-(t - trim.CLK_FALL) / TAU)
+    vectors = {"time": t, "v(bbp)": 0.55 + (level + ripple) / 2, "v(bbn)": 0.55 - (level + ripple) / 2}
     for bit in range(trim.BITS):
         vectors[f"v(d{bit})"] = np.full_like(t, VDD if code >> bit & 1 else 0.0)
     vectors["v(dec)"] = np.full_like(t, VDD if dec else 0.0)
@@ -26,8 +41,12 @@ def run_file(path, code, offset, dec=None, decide_at=None):
     write_raw(path, vectors)
 
 
-def searched(folder, untrimmed, comparator_offset=0.0):
-    """Write the runs of an ideal search, with the output linear in the code."""
+def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
+    """Write the runs of an ideal search, with the output linear in the code.
+
+    lag maps a step number to how far its input at the CLK fall is from its settled value.
+    """
+    lag = lag or {}
 
     def output(code):
         return untrimmed + STEP * (code - 32)
@@ -37,7 +56,10 @@ def searched(folder, untrimmed, comparator_offset=0.0):
     for step in range(trim.BITS):
         trial = code | 1 << (trim.BITS - 1 - step)
         dec = output(trial) > comparator_offset
-        run_file(folder / f"step{step + 1}.raw", trial, output(trial), dec, decide_at=3e-9)
+        run_file(
+            folder / f"step{step + 1}.raw", trial, output(trial), dec,
+            decide_at=3e-9, lag=lag.get(step + 1), stop=trim.STEP_STOP,
+        )
         if not dec:
             code = trial
     run_file(folder / "residual.raw", code, output(code))
@@ -55,6 +77,37 @@ def test_search_replay(tmp_path, untrimmed):
     assert figures["search_step_mv"] == pytest.approx(1e3 * STEP, abs=1e-3)
     assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["undecided_steps"] == 0
+    assert figures["settling_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lag", [{2: -0.4e-3, 5: 0.15e-3}, {2: 0.15e-3, 5: -0.4e-3}])
+def test_settling_is_the_worst_step(tmp_path, lag):
+    searched(tmp_path, 3.3e-3, lag=lag)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["settling_mv"] == pytest.approx(1e3 * window_lag(0.4e-3), rel=0.01)
+
+
+@pytest.mark.parametrize("lag", [0.3e-3, -0.05e-3])
+def test_settled_input_of_an_exponential(lag):
+    t = np.linspace(0.0, trim.STEP_STOP, 51001)
+    ripple = 2e-3 * np.cos(2 * np.pi * 4.9e9 * t)
+    final, tau = trim.settled_input(t, 1.7e-3 + lag * np.exp(-(t - trim.CLK_FALL) / TAU) + ripple)
+    assert final == pytest.approx(1.7e-3, abs=1e-6)
+    assert tau == pytest.approx(TAU, rel=0.02)
+
+
+def test_settled_input_of_a_step_fails():
+    t = np.linspace(0.0, trim.STEP_STOP, 51001)
+    jump = np.where(t > trim.CLK_FALL - 5e-9, 0.5e-3, 0.0)
+    with pytest.raises(trim.TrimError, match="off an exponential"):
+        trim.settled_input(t, jump)
+
+
+def test_settling_of_unequal_lists_fails():
+    with pytest.raises(trim.TrimError, match="settled"):
+        trim.settling_error([1e-3, 2e-3], [1e-3])
+    with pytest.raises(trim.TrimError, match="non-finite"):
+        trim.settling_error([1e-3, np.nan], [1e-3, 2e-3])
 
 
 def test_comparator_offset_moves_the_code(tmp_path):

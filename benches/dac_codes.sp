@@ -1,0 +1,52 @@
+* lugmix offset DAC at the range ends and the major carries
+.include $ROOT/cells/lugmix.spice
+
+* supplies and references
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Ibias vdd ibias 50u
+Vcm cmsrc 0 1.15
+Rcm cmsrc vcmref 1k
+
+* LO, 0.3 V peak per side
+Vlop lopsrc 0 sin(0 0.3 2.45G)
+Rlop lopsrc lopb 50
+Clop lopb lop 5p
+Vlon lonsrc 0 sin(0 -0.3 2.45G)
+Rlon lonsrc lonb 50
+Clon lonb lon 5p
+
+* RF port terminated
+Vrfp rfpsrc 0 0
+Rrfp rfpsrc rfpb 50
+Crfp rfpb rfp 5p
+Vrfn rfnsrc 0 0
+Rrfn rfnsrc rfnb 50
+Crfn rfnb rfn 5p
+
+* codes 0 15 16 31 32 47 48 63, 30 ns each after 50 ns at code 0
+* Most moves are 15 codes, so each slot is twice as long as in the full sweep to let
+* the output settle to well under a tenth of a step.
+Vd0 d0 0 pulse(0 {vdd} 50n 100p 100p 29.9n 60n)
+Vd1 d1 0 pulse(0 {vdd} 50n 100p 100p 29.9n 60n)
+Vd2 d2 0 pulse(0 {vdd} 50n 100p 100p 29.9n 60n)
+Vd3 d3 0 pulse(0 {vdd} 50n 100p 100p 29.9n 60n)
+Vd4 d4 0 pulse(0 {vdd} 80n 100p 100p 59.9n 120n)
+Vd5 d5 0 pulse(0 {vdd} 140n 100p 100p 200n 400n)
+
+* test mode off
+Vclk clk 0 0
+Vten test_en 0 0
+
+* next stage
+Cbbp bbp 0 2p
+Cbbn bbn 0 2p
+
+X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
+
+.save v(bbp) v(bbn)
+.control
+tran 10p 260n 0 10p
+write dac_codes.raw
+.endc
+.end
