@@ -82,7 +82,8 @@ named here are recorded with their figures in ``doc/design_notes.md``.
      - minor
      - Once the core is drawn it gets its layout key, so every row simulates the
        extracted core.
-     - Not built yet: core_layout stands in the pending list.
+     - Every row of signoff/lugmix.toml simulates the extracted core, and
+       signoff/lugmix_core.toml holds its DRC, LVS and core_gain.
    * - R10
      - The PMOS loads alone give a DSB noise figure near 17.5 dB.
      - minor
@@ -115,3 +116,61 @@ A second reading of the plan and the specification found one more case.
        row writeback_offset.
      - main_tt, main and writeback_offset, with tests of the gating in
        tests/test_trim_benches.py. The reversed-TRIM logic fault is not built yet.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and waveforms and run again, with a few extra
+runs on its benches. The runs named here are recorded in ``doc/design_notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - The search ends on the largest code below the threshold, so the residual runs
+       from about -1 step to 0 (-2.39 to +0.67 mV over CI's 40 samples, down to
+       -4.19 mV with another seed).
+     - major
+     - One more DAC unit sinks from OUTP while TEST_EN is high, half a step, so the
+       search ends on the nearest code. The normal-mode correction is unchanged.
+     - residual_offset and search_code; the recorded trim runs with CI's seed and with
+       seed 4242.
+   * - F2
+     - The comparator's offset was never measured in place at ss_cold, where three
+       decisions of 20 samples went the wrong way on inputs of -0.6 to -1.9 mV.
+     - major
+     - Measured in place by bisection (``make comp-offset``). The mean missed at
+       ss_cold (+0.21 mV), so the latch devices are four times wider.
+     - residual_offset; the recorded comp_offset runs at ss_cold and ss_hot.
+   * - F3
+     - The trim bench decided 14 ns after its operating point, while its input still
+       moved by 0.3 to 0.7 mV.
+     - major
+     - CLK falls at 30 ns, and the bench prints the worst distance of the input at the
+       fall from its settled value.
+     - trim_settling (the project's row, at most 0.1 mV) at every corner.
+   * - F4
+     - The DAC range had 5.6 % margin at ff_cold and was never run under mismatch,
+       where one sample reached 46.5 mV.
+     - major
+     - The unit is centred at 0.55 uA (a 7.25-unit reference).
+     - dac_step, dac_range_top and dac_range_bottom; the recorded ``make dac-mismatch``
+       runs at ff_cold and ss_hot.
+   * - F5
+     - ``make main`` and ``make test`` failed without numpy and scipy.
+     - minor
+     - Both commands install the Python packages they import.
+     - The recorded ``make main`` in a clean clone with an empty HOME, and CI.
+   * - F6
+     - Start-up was shown only inside the system bench.
+     - minor
+     - A start-up bench from 0 V with the real loads. It found the RF and LO feeds too
+       weak (929 ns at ss_cold), so they now carry 50 uA.
+     - startup_time, startup_drift, startup_outcm and startup_bbcm at every corner,
+       and the planted CMFB fault that startup_outcm catches.

@@ -147,6 +147,97 @@ from the operating point, searched correctly at ss_cold. After the larger tail r
 went in, the same bench at ss_cold searched to code 18 and left -1.90 mV after write-back,
 with 9.01 dB of gain (`signoff sim signoff/lugmix.toml system --corner ss_cold`).
 
+## The search ended one code low
+
+The six-step search keeps a bit while DEC is low, so it ended on the largest code below
+the comparator's threshold and left a residual from about -1 step to 0. Over CI's 40 trim
+samples the residual ran -2.39 to +0.67 mV. The DAC now sinks one more unit from OUTP
+while TEST_EN is high. That lowers V(BBP) - V(BBN) by half a step while the comparator
+decides, so the search ends on the nearest code. Outside test mode the unit is steered
+to VDD and the correction stays (2 CODE - 64) units. In a trim run at tt, code 32 read
+1.06 mV lower in test mode than in normal mode, with a 2.07 mV step, which confirms the
+sign.
+
+## Trim decisions before settling
+
+Each trim step takes its operating point with the LO at its common mode. Once the LO
+runs, the differential input moves to its running value with a time constant of about
+4 ns, and at the old CLK fall (14 ns) up to about 1 mV of that move was still to come.
+CLK now falls at 30 ns and rises at 50 ns. The settled value cannot be read after the
+fall, because at ss_cold the latch's kickback still rings on the input when CLK rises, so
+we take it from an exponential fitted to the LO-period means over the 16 ns before the
+fall. The trim bench prints the worst difference as `settling_mv`, judged by the
+project's row trim_settling (at most 0.1 mV).
+
+## Comparator offset in place
+
+The first in-place offset bench also let CLK fall at 14 ns, and the input's own settling
+read as up to 1 mV of offset. With the settled timing the first-cut comparator gave
+sigma 0.60 mV at ss_cold and 0.71 mV at ss_hot, with a mean of +0.21 and +0.19 mV, so
+the mean missed its 0.2 mV bound at ss_cold. The minimum-length latch devices dominated.
+At four times their width (XM3 and XM4 W = 32 um, XM5 and XM6 W = 16 um) the per-sample
+offsets changed almost completely, sigma fell to 0.49 and 0.53 mV and the mean to -0.11
+and -0.08 mV. A decision on an input very near the threshold now takes up to 15.1 ns at
+ss_cold, inside the 25 ns low phase.
+
+## DAC range under mismatch
+
+With a 0.5 uA unit, 4 of 40 mismatch samples at ff_cold and ss_hot fell under 50 mV of
+range (lowest 48.8 mV), and the largest step was 2.50 mV. The reference is now seven unit
+copies plus a quarter unit (four copies in series), so the unit is 4 uA / 7.25 = 0.55 uA.
+Over the same 40 samples the range is at least 53.4 mV and the step at most 2.74 mV.
+
+## Slow start-up of the RF and LO common modes
+
+The new start-up bench missed badly on the first cut. At ss_cold the common modes took
+929 ns to settle and still drifted 14 mV per 100 ns, and at ss with low passives they
+had not settled within 1 us. The RF and LO gate feeds were 12.5 uA sources charging the
+bench's blocking capacitors, and XRX (18.5 kohm) left a 230 ns tail on the LO common mode
+even at tt. The feeds now carry 50 uA each, built as four repeated copies of the old
+source and diode so that the operating point does not move, XRX is a quarter of its
+resistance, and XMPE shrinks to 90.4 um so that the tail replica still carries 200 uA.
+VBTAIL stays within 0.4 mV of the first cut. A longer power-on pulse was tried first and
+held the outputs near 0.15 V for 300 ns at tt, so it was dropped.
+
+## Extraction raises the RF gain and the compression
+
+The drawn core puts about 60 fF of wiring on each Gm source (SP and SN) against the
+10 fF estimate. Most of it is side coupling between drain and source strips inside the
+finger layout. That capacitance bypasses more of R_S at 2.455 GHz, so on the extracted
+core the gain at tt rose from 7.89 to 8.25 dB and the compression drop at ss_hot from
+0.62 to 0.83 dB.
+
+## Conversion gain at ff, 1.62 V, 85 C, low passives
+
+At this crossing the extracted chain gave 5.96 dB against the 6 dB row. With the LO
+running R_L was only 62 % of the sense resistance there, because the L = 0.15 um quad
+shunted each output with about 4 kohm (about 110 uS of drain conductance a finger at ff
+and 85 C, against 65 uS at ss). The quad is now L = 0.2 um and the sense resistors
+L = 16.5 um. Three attempts were run on the extracted core:
+
+| Quad L / sense L (um) | Gain at ff_hot_low (dB) | ff_hot_rc_high gain / drop (dB) | ss_hot gain / drop (dB) |
+|---|---|---|---|
+| 0.15 / 20 (before) | 5.96 | 9.33 / 0.57 | 10.17 / 0.83 |
+| 0.2 / 18 | 7.10 | 11.12 / 1.00 | 10.18 / 0.86 |
+| 0.2 / 17 | 6.73 | 10.77 / 0.91 | 9.83 / 0.76 |
+| 0.2 / 16.5 (kept) | 6.54 | 10.59 / 0.87 | 9.65 / 0.71 |
+
+The remaining spread comes mostly from the resistor corner. At res high the tail's V_DS,
+set by 12.5 uA through the bias cell's level-shift resistor, falls below V_DSAT, so the
+tail halves' output conductance lowers the effective R_S and G_m rises where R_S does.
+A level-shift current that does not grow with the resistor corner would remove most of
+that spread. It has not been tried.
+
+## Output common mode at ff, 1.62 V, 85 C, high passives
+
+At this crossing the start-up bench settles the output common mode at 1.042 V, below the
+1.05 V minimum of startup_outcm, and takes 680.8 ns against 680 ns. The CMFB loop gain is
+only about 3, so the mismatch between the tail current and the fixed load current moves
+the common mode about 110 mV below VCMREF there. The phase margin (73 to 109 degrees over
+all corners and crossings) leaves room for more loop gain, for example by shortening the
+CMFB amplifier's load resistors. This has not been tried, and both cases stand in
+signoff/pending.
+
 ## Runs for the design review
 
 These runs answer the review findings R1 to R6. Each ran once on the schematic, with
@@ -167,3 +258,46 @@ The output stack holds at 1.62 V and ss_cold. The drop at -12 dBm is 0.46 dB aga
 pair drain reaches 0.77 V while V(OUTP) falls to 0.765 V. The R6 run also shows that the
 whole circuit's mismatch moves the step from 1.55 to 2.07 mV, so one sample reached only
 46.5 mV of range at code 63. The dac rows run without mismatch and do not see this.
+
+## Runs for the review of the first cut
+
+These runs answer findings F1 to F6. Unless a row says otherwise, they ran on the
+extracted core with the other blocks as schematics. The F1, F2 and F4 runs used the core
+before the quad went to L = 0.2 um; the CI run of the final commit repeats the trim and
+dac rows on the final core.
+
+| Finding | Command | Printed figures |
+|---|---|---|
+| F1 | `signoff sim signoff/lugmix.toml trim --corner ss_cold,ss_hot` (CI's seed, 20 samples a corner) | residual -1.600 to +1.150 mV at ss_cold, -1.659 to +1.439 mV at ss_hot, worst 1.66 mV |
+| F1 | the same with `--seed 4242` | residual -2.055 to +1.578 mV at ss_cold, -1.813 to +1.740 mV at ss_hot, worst 2.05 mV |
+| F1 | `signoff sim signoff/lugmix.toml search --corner tt` | code_error 0, done_cycles 7.009 |
+| F2 | `make comp-offset` (`signoff sim signoff/mismatch/lugmix.toml comp_offset --corner ss_cold,ss_hot --samples 20`), first-cut latch | sigma 0.595 / 0.712 mV, mean +0.210 / +0.186 mV |
+| F2 | the same, latch four times wider | sigma 0.491 / 0.533 mV, mean -0.105 / -0.082 mV |
+| F3 | the two F1 trim runs | settling_mv at most 0.058 mV (CI seed) and 0.047 mV (seed 4242) |
+| F3 | `signoff sim signoff/lugmix.toml trim --corner tt --samples 2`, final commit | settling_mv 0.0014 to 0.0054 mV, residual -1.77 to +0.24 mV |
+| F4 | `make dac-mismatch` (`dac_codes`, ff_cold and ss_hot, 20 samples each), 0.5 uA unit on the schematic core | range_top 48.78 to 70.74 mV (4 of 40 under 50 mV), step at most 2.50 mV |
+| F4 | the same, 0.55 uA unit | range at least +53.44 / -55.08 mV, step at most 2.741 mV |
+| F5 | `env HOME= make main` in a clean clone, with a Python that had no numpy or scipy | the packages installed, then main_tt 7.97 dB, writeback_offset 0.47 mV, exit 0 (on the schematic core, before this step's changes) |
+| F6 | `signoff sim signoff/lugmix.toml startup --corner tt,ss_cold,ss_hot,ff_cold`, new bias, core before the quad change | start-up 417, 300, 561 and 488 ns; output CM 1.112, 1.119, 1.071 and 1.101 V; supply 2.72, 2.63, 2.71 and 2.76 mA |
+
+## Crossings
+
+`make crossings` runs gain, compression, dac, cmfb, startup and one nominal trim sample
+through signoff/crossings/lugmix_crossings.toml, which CI does not run. ss_cold is the
+slow and cold crossing. The other three are ff_hot_low (ff, 1.62 V, 85 C, passives low),
+ss_cold_rc_low (ss, 1.62 V, -20 C, passives low) and ff_hot_rc_high (ff, 1.62 V, 85 C,
+passives high). The table gives the last run of each case and the design it ran on.
+
+| Case | ss_cold | ff_hot_low | ss_cold_rc_low | ff_hot_rc_high | Design |
+|---|---|---|---|---|---|
+| gain (dB) | 9.03 | 6.54 | 7.38 | 10.59 | final core |
+| compression drop (dB) | 0.51 | 0.27 | 0.45 | 0.87 | final core |
+| dac step (mV), range (mV) | 2.448, +72.5 / -74.9 | 1.824, +56.2 / -58.0 | 1.923, +58.3 / -60.3 | 2.319, +70.9 / -73.1 | ff_hot_low and ff_hot_rc_high on the final design, the others before the DAC centring |
+| cmfb_pm (deg) | 88.9 | 80.7 | 109.5 | 90.7 | new bias, core before the quad change |
+| start-up (ns), output CM (V) | 300, 1.119 | 489, 1.110 | 677, 1.232 | 681, 1.042 (misses) | final core |
+| trim, nominal residual (mV) | 0.49 | 0.32 | 0.40 | 0.38 | new bias, core before the quad change |
+
+Before the fixes above, the gain at ff_hot_low was 5.96 dB and the start-up at
+ss_cold_rc_low did not settle within 1 us. The output common mode at ff_hot_rc_high is
+still 8 mV under the startup_outcm minimum and its start-up 0.8 ns over, and both stand
+in signoff/pending.
