@@ -262,9 +262,10 @@ whole circuit's mismatch moves the step from 1.55 to 2.07 mV, so one sample reac
 ## Runs for the review of the first cut
 
 These runs answer findings F1 to F6. Unless a row says otherwise, they ran on the
-extracted core with the other blocks as schematics. The F1, F2 and F4 runs used the core
-before the quad went to L = 0.2 um; the CI run of the final commit repeats the trim and
-dac rows on the final core.
+extracted core with the other blocks as schematics. The F1, F2 and F4 runs were made
+while the quad's change to L = 0.2 um was under way, and were not repeated after it. The
+CI run of commit 63f3200 gives the trim and dac rows on the final core (residual -1.27
+to 1.48 mV, dac range at least 59.6 mV, step at most 2.33 mV).
 
 | Finding | Command | Printed figures |
 |---|---|---|
