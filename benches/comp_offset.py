@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Input-referred offset of the trim comparator in the whole circuit, by bisection."""
 
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -15,10 +13,11 @@ if str(ROOT) not in sys.path:
 from benches.trim import (  # noqa: E402
     CLK_FALL,
     CLK_RISE,
-    SPICEINIT,
     STEP_STOP,
+    print_figures,
     settled_input,
     settling_error,
+    simulate,
     surroundings,
 )
 from measure.offset import mean_over_periods  # noqa: E402
@@ -190,35 +189,8 @@ def evaluate(run_dir, vdd):
 
 
 def main():
-    run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise OffsetError(f"{path} is missing")
-
-    for stale in run_dir.glob("*.raw"):
-        stale.unlink()
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "comp_offset.sp").write_text(deck(header, netlist, vdd))
-
-    with open(run_dir / "comp_offset.log", "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", "comp_offset.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT
-        )
-    text = (run_dir / "comp_offset.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise OffsetError(f"ngspice exited with {result.returncode}, see {run_dir / 'comp_offset.log'}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "aborted" in lowered or "timestep too small" in lowered:
-            raise OffsetError(f"ngspice: {line.strip()}")
-
-    for name, value in evaluate(run_dir, vdd).items():
-        if not np.isfinite(value):
-            raise OffsetError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}")
+    run_dir, vdd = simulate("comp_offset", deck, OffsetError)
+    print_figures(evaluate(run_dir, vdd), OffsetError)
 
 
 if __name__ == "__main__":

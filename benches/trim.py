@@ -274,38 +274,47 @@ def evaluate(run_dir, vdd):
     return figures
 
 
-def main():
+def simulate(name, build_deck, error):
+    """Runs one command bench's deck in $SIGNOFF_DIR and prints its figures."""
     run_dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     for path in (header, netlist):
         if not path.is_file():
-            raise TrimError(f"{path} is missing")
+            raise error(f"{path} is missing")
 
     # stale results must never be read as this run's
     for stale in run_dir.glob("*.raw"):
         stale.unlink()
     (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / "trim.sp").write_text(deck(header, netlist, vdd))
+    (run_dir / f"{name}.sp").write_text(build_deck(header, netlist, vdd))
 
-    with open(run_dir / "trim.log", "w") as log:
+    log_path = run_dir / f"{name}.log"
+    with open(log_path, "w") as log:
         result = subprocess.run(
-            ["ngspice", "-b", "trim.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT
+            ["ngspice", "-b", f"{name}.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT
         )
-    text = (run_dir / "trim.log").read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
     if result.returncode != 0:
-        raise TrimError(f"ngspice exited with {result.returncode}, see {run_dir / 'trim.log'}")
+        raise error(f"ngspice exited with {result.returncode}, see {log_path}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "aborted" in lowered or "timestep too small" in lowered:
-            raise TrimError(f"ngspice: {line.strip()}")
+            raise error(f"ngspice: {line.strip()}")
+    return run_dir, vdd
 
-    figures = evaluate(run_dir, vdd)
+
+def print_figures(figures, error):
     for name, value in figures.items():
         if not np.isfinite(value):
-            raise TrimError(f"{name} is {value}")
+            raise error(f"{name} is {value}")
         print(f"{name} = {value:.6g}")
+
+
+def main():
+    run_dir, vdd = simulate("trim", deck, TrimError)
+    print_figures(evaluate(run_dir, vdd), TrimError)
 
 
 if __name__ == "__main__":
