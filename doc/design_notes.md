@@ -302,3 +302,13 @@ Before the fixes above, the gain at ff_hot_low was 5.96 dB and the start-up at
 ss_cold_rc_low did not settle within 1 us. The output common mode at ff_hot_rc_high is
 still 8 mV under the startup_outcm minimum and its start-up 0.8 ns over, and both stand
 in signoff/pending.
+
+## Comparator offset bench on the final design
+
+`signoff sim signoff/mismatch/lugmix.toml comp_offset --corner ss_cold`, run on commit
+bc335b6 (final core and quad), was stopped by its time-out before all 20 samples ended,
+so no statistics were printed. Of the samples that had finished, sample 10 gave an
+offset of -0.742 mV (bracket 0.078 mV, decision 6.9 ns), and sample 1 failed with "DEC
+disagrees with the latch": DEC at the CLK rise did not match the latch outputs in one of
+its eight transients. The cause has not been found, so the F2 figures above (sigma 0.49
+and 0.53 mV) stand only for the design they ran on.
