@@ -230,13 +230,21 @@ that spread. It has not been tried.
 
 ## Output common mode at ff, 1.62 V, 85 C, high passives
 
-At this crossing the start-up bench settles the output common mode at 1.042 V, below the
-1.05 V minimum of startup_outcm, and takes 680.8 ns against 680 ns. The CMFB loop gain is
-only about 3, so the mismatch between the tail current and the fixed load current moves
-the common mode about 110 mV below VCMREF there. The phase margin (73 to 109 degrees over
-all corners and crossings) leaves room for more loop gain, for example by shortening the
-CMFB amplifier's load resistors. This has not been tried, and both cases stand in
-signoff/pending.
+At this crossing the start-up bench settled the output common mode at 1.042 V, below the
+1.05 V minimum of startup_outcm, and took 680.8 ns against 680 ns. The CMFB loop gain was
+only about 3, so the mismatch between the tail current and the fixed load current moved
+the common mode about 110 mV below VCMREF there. Most of the CMFB pair's gain was lost in
+its degeneration resistors (L = 4 um, several times 1/g_m of the pair). We shortened them
+to L = 1.5 um, which keeps enough degeneration to flatten the 3 MHz peak. The common
+mode's distance from VCMREF at this crossing fell from 108 to 83 mV.
+
+| Run (L = 1.5 um, final core) | Figures |
+|---|---|
+| `signoff sim signoff/crossings/lugmix_crossings.toml startup --corner ff_hot_rc_high` | output CM 1.067 V, start-up 651.8 ns |
+| the same at ss_cold_rc_low | output CM 1.221 V, start-up 658.0 ns (677 ns before) |
+| the same at ff_hot_low | output CM 1.119 V, BBP/BBN CM 0.534 V, start-up 461.6 ns |
+| `signoff sim signoff/lugmix.toml cmfb` at tt, ss_cold, ss_hot, ff_cold | phase margin 69.7, 86.9, 79.4 and 66.8 deg (72.8 deg at ff_cold before) |
+| `signoff sim signoff/crossings/lugmix_crossings.toml cmfb` at ff_hot_low, ss_cold_rc_low, ff_hot_rc_high | 74.9, 101.0 and 84.8 deg |
 
 ## Runs for the design review
 
@@ -294,14 +302,14 @@ passives high). The table gives the last run of each case and the design it ran 
 | gain (dB) | 9.03 | 6.54 | 7.38 | 10.59 | final core |
 | compression drop (dB) | 0.51 | 0.27 | 0.45 | 0.87 | final core |
 | dac step (mV), range (mV) | 2.448, +72.5 / -74.9 | 1.824, +56.2 / -58.0 | 1.923, +58.3 / -60.3 | 2.319, +70.9 / -73.1 | ff_hot_low and ff_hot_rc_high on the final design, the others before the DAC centring |
-| cmfb_pm (deg) | 88.9 | 80.7 | 109.5 | 90.7 | new bias, core before the quad change |
-| start-up (ns), output CM (V) | 300, 1.119 | 489, 1.110 | 677, 1.232 | 681, 1.042 (misses) | final core |
+| cmfb_pm (deg) | 86.9 | 74.9 | 101.0 | 84.8 | final design |
+| start-up (ns), output CM (V) | 300, 1.119 | 462, 1.119 | 658, 1.221 | 652, 1.067 | ss_cold on the final core before the CMFB change, the others on the final design |
 | trim, nominal residual (mV) | 0.49 | 0.32 | 0.40 | 0.38 | new bias, core before the quad change |
 
-Before the fixes above, the gain at ff_hot_low was 5.96 dB and the start-up at
-ss_cold_rc_low did not settle within 1 us. The output common mode at ff_hot_rc_high is
-still 8 mV under the startup_outcm minimum and its start-up 0.8 ns over, and both stand
-in signoff/pending.
+Before the fixes above, the gain at ff_hot_low was 5.96 dB, the start-up at
+ss_cold_rc_low did not settle within 1 us, and at ff_hot_rc_high the output common mode
+sat at 1.042 V. The gain, compression, dac and trim cases were not rerun at the
+crossings after the CMFB change.
 
 ## Comparator offset bench on the final design
 
