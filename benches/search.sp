@@ -6,14 +6,15 @@
 * One transient holds both searches, because d_cosim does not restart on a
 * second tran. The run starts from the operating point, where the bridges
 * read code 0, and the first 50 ns let the code settle. CLK rises at 50 ns
-* and every 50 ns after, and each TEST_EN rise comes 0.2 ns ahead of an
-* edge. After each search the tester writes the code back, then the code
-* above it, so the post script can place the zero crossing.
-.param t_test1=99.8n
+* and every 50 ns after. Each TEST_EN rise comes 0.2 ns after a falling
+* edge, the worst phase, because the first synchroniser flop then waits a
+* whole cycle. After each search the tester writes the code back, then the
+* code above it, so the post script can place the zero crossing.
+.param t_test1=75.2n
 .param t_back1=500n
 .param t_next1=550n
 .param t_flip=600n
-.param t_test2=649.8n
+.param t_test2=625.2n
 .param t_back2=1050n
 .param t_next2=1100n
 

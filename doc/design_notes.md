@@ -320,3 +320,33 @@ offset of -0.742 mV (bracket 0.078 mV, decision 6.9 ns), and sample 1 failed wit
 disagrees with the latch": DEC at the CLK rise did not match the latch outputs in one of
 its eight transients. The cause has not been found, so the F2 figures above (sigma 0.49
 and 0.53 mV) stand only for the design they ran on.
+
+## The worst TEST_EN phase
+
+The search bench first raised TEST_EN 0.2 ns before a rising CLK edge, taken as the
+worst phase. The worst is in fact just after a falling edge, because the first
+synchroniser flop takes the falling edge and then waits a whole cycle. That gives 7.5
+cycles to DONE against 7.0. A sweep of the TEST_EN phase in the logic bench gives 6.5 to
+7.5 cycles. The search bench now raises TEST_EN 0.2 ns after a falling edge
+(`signoff sim signoff/lugmix.toml search --corner tt`: done_cycles 7.501, code_error 0).
+
+## Logic bench and reset test in Icarus
+
+The first logic bench run counted 2602 failures, all unknown outputs, while D, CODE and
+DONE were known. Icarus 13 returns 1 from `$isunknown` on the concatenation
+`{d, code, done}` here, so the benches reduce the bits with `^` and compare the result
+with `1'bx`. In the first reset test a `case` on a string plusarg printed `VVP ERROR:
+%cmp/u operand width mismatch` and the run still finished, so the cases are now chosen
+with `$test$plusargs`, and the bench's parser fails any log with an error line.
+
+A copy of the controller with a synchronous search reset was run once through the reset
+test and was caught (56,020 and 679 unknown outputs, and no DONE). The routed netlist
+from the flow was run once through the logic bench and the reset test with the PDK's
+functional cell models and 10 ps unit delays. Its first run failed 7 checks of the
+TEST_EN drop, which looked 10 ps after TEST_EN fell, before the clear had passed through
+the cells. The check now looks 1 ns after the drop, and the netlist passes. That
+netlist run is not part of a bench.
+
+The logic bench does not catch a first synchroniser flop on the rising edge, because the
+zero-delay RTL then gives 7.998 cycles. The search bench, with the transistor delays,
+covers that case.
