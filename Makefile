@@ -6,9 +6,9 @@ PYTHON := python3
 # python packages the measurements and tests import
 deps: $(BUILD)/deps.stamp
 
-$(BUILD)/deps.stamp:
+$(BUILD)/deps.stamp: Makefile
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
 	touch $@
 
 rtl: $(BUILD)/rtl/lugmix_tester.vvp
@@ -32,6 +32,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py
+
+# datasheet and README results tables and the datasheet plots from a finished
+# signoff run, RUN being the project root it ran in
+.PHONY: datasheet
+RUN ?= .
+
+datasheet: deps
+	$(PYTHON) doc/datasheet.py $(RUN)
 
 # mismatch runs too long for CI, 20 samples at each of their corners
 .PHONY: mismatch dac-mismatch comp-offset

@@ -1,0 +1,1 @@
+* lugmix_dac schematic stand-in

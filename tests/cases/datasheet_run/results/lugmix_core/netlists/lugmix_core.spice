@@ -1,0 +1,1 @@
+* lugmix_core extracted netlist stand-in

@@ -1,0 +1,237 @@
+# lugmix datasheet
+
+lugmix is a 2.45 GHz double-balanced Gilbert-cell mixer for SKY130 (sky130A) that converts
+the RF input straight to baseband. It cancels its own DC offset at the mixer load, where the
+offset arises. A 6-bit current DAC, mirrored from the mixer's bias, sinks a differential
+correction of (2·CODE - 64) units at the load, so code 32 corrects nothing. In production
+test the on-chip controller finds the code by a binary search on the decisions of a
+StrongARM comparator at the baseband outputs, and the tester writes the code back on the
+static TRIM pins. A source follower on each side drives the next stage.
+
+The IP comes in two parts. The analog top `lugmix` (cells/lugmix.spice) holds the mixer
+core, the bias cell, the common-mode feedback (CMFB) amplifier, the DAC, the buffer and the
+comparator. The controller `lugmix_ctrl` (rtl/lugmix_ctrl.sv) is logic and holds the
+TEST_EN synchroniser, the search and the DAC input select.
+
+## Block diagram
+
+```
+                        VCMREF ─►[cmfb]── CMC ──┐
+                                   ▲ CMS         ▼
+ LOP, LON ─►┌──────────────── lugmix_core ────────────────┐
+ RFP, RFN ─►│ split tail · degenerated Gm pair · LO quad    │── OUTP, OUTN ─►[buf]─► BBP, BBN (2 pF each)
+            │ PMOS loads · sense resistors                  │        ▲                 │
+            └───────────────────────▲───────────────────────┘        │                 └─►[comp]── DEC ──┐
+ IBIAS ─►[bias]── tail, DAC, cmfb, buf, RF and LO common modes         └── sinks ◄──[dac]◄── D[5:0] ──┐  │
+ CLK, TEST_EN, TRIM[5:0] ─►[lugmix_ctrl: synchroniser, search, D = TEST_EN ? CODE : TRIM]──────────────┘◄─┘
+                                    └─► CODE[5:0], DONE
+```
+
+Every bias current is mirrored from IBIAS, the DAC unit included, so the DAC unit tracks
+the mixer's bias. The core is drawn, and the picture below shows it as `make layout-png`
+draws it from the GDS that `make layout` builds.
+
+![Mixer core layout](lugmix_core_layout.png)
+
+## Pins
+
+| Pin | Part | Direction | Function |
+|---|---|---|---|
+| VDD, VSS | both | supply | supply and ground |
+| RFP, RFN | lugmix | analog input | RF input, AC-coupled off chip, common mode set on chip |
+| LOP, LON | lugmix | analog input | LO input, AC-coupled off chip, common mode set on chip |
+| IBIAS | lugmix | analog input | bias current into the pin, sunk by an NMOS diode, the only reference |
+| VCMREF | lugmix | analog input | common-mode reference for OUTP and OUTN |
+| BBP, BBN | lugmix | analog output | baseband outputs of the source followers |
+| OUTP, OUTN | lugmix | analog test | mixer load nodes ahead of the followers, for injecting a load-current imbalance in test |
+| CLK | both | digital input | search clock, needed only while TEST_EN is high |
+| TEST_EN | both | digital input | asynchronous, high for the trim search |
+| TRIM[5:0] | lugmix_ctrl | digital input | static trim code, used while TEST_EN is low |
+| CODE[5:0] | lugmix_ctrl | digital output | search result, valid while DONE is high |
+| DONE | lugmix_ctrl | digital output | high when the search has finished |
+| D5 to D0 | both | internal | DAC code, from lugmix_ctrl output D[5:0] to the lugmix pins of the same name |
+| DEC | both | internal | comparator decision, from lugmix to lugmix_ctrl, high when V(BBP) > V(BBN) |
+
+A higher code makes V(BBP) - V(BBN) more positive. CLK and TEST_EN go to both parts, because
+the comparator evaluates while CLK is low and draws no static current while TEST_EN is low.
+
+## Operating conditions
+
+Every figure below was characterised under these conditions, which are also how the
+testbenches drive the IP.
+
+| Parameter | Min | Typ | Max | Unit | Notes |
+|---|---|---|---|---|---|
+| Supply voltage VDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -20 | 27 | 85 | °C | |
+| IBIAS | | 50 | | µA | current into the pin |
+| VCMREF | | 1.15 | | V | through 1 kΩ |
+| LO frequency | | 2.45 | | GHz | |
+| LO amplitude | | 0.3 | | V | peak per side (EMF), antiphase, from 50 Ω per side through 5 pF |
+| RF frequency | | 2.455 | | GHz | 5 MHz baseband |
+| RF source | | | | | 50 Ω per side through 5 pF |
+| RF available power | | -40 | -12 | dBm | from the 100 Ω differential source |
+| Baseband load | | 2 | | pF | per output, to VSS |
+| CLK | | 20 | | MHz | 50 % duty, 100 ps edges, through 50 Ω, 0 V to VDD |
+| TEST_EN | | | | | 0 V to VDD, 100 ps edges, through 50 Ω |
+
+## Electrical characteristics
+
+The table is written by doc/datasheet.py from one sign-off run, named in its first line.
+Limits are the specification's, except those marked (project), which the project sets for
+itself around the specification's rows. The Source column says what each figure was
+simulated on, that is the extracted mixer core with the other blocks as schematics, the
+real-number model, the RTL in Icarus, the controller's routed netlist, or the drawn
+layout. Stretch rows gate nothing.
+
+<!-- begin generated electrical: doc/datasheet.py, edit the generator -->
+Generated by doc/datasheet.py from the `signoff run` of commit bc335b6 on signoff/lugmix.toml and signoff/lugmix_core.toml (a clean clone). In this run signoff/lugmix.toml ended SIGNOFF OPEN and signoff/lugmix_core.toml ended SIGNOFF PASS. Transistor rows simulate the extracted mixer core (capacitance only), and the bias, CMFB, DAC, buffer and comparator are schematics with estimated wire loads. Min and Max run over every corner and sample that the row names, and Typ is the tt value. A row that is not run or pending has no figure in this run.
+
+Corners:
+
+| Corner | Process | VDD (V) | Temperature (°C) | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_cold | ss | 1.62 | -20 | high |
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_cold | ff | 1.98 | -20 | low |
+
+**Conversion**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Whole-circuit gain after power-up, trim and write-back | -40 dBm, typical corner | tt |  | 8.22 |  | dB | ≥ 6 | extracted core, RTL in d_cosim | met |
+| Whole-circuit gain after power-up, trim and write-back | -40 dBm | tt, ss_cold, ss_hot and ff_cold | 7.71 | 8.22 | 9.64 | dB | ≥ 6 | extracted core, RTL in d_cosim | met |
+| Conversion voltage gain, RF pins to 5 MHz baseband | -40 dBm at 2.455 GHz | tt, ss_cold, ss_hot and ff_cold | 7.71 | 8.22 | 9.65 | dB | ≥ 6 | extracted core | met |
+| Gain drop at -12 dBm below small-signal gain | -40 and -12 dBm | tt, ss_cold, ss_hot and ff_cold | 0.226 | 0.265 | 0.713 | dB | ≤ 1 | extracted core | met |
+| Core gain, RF pins to OUTP and OUTN | core with bias and CMFB | tt, ss_cold and ff_cold | 8.08 | 8.61 | 9.22 | dB | 7 to 12 (project) | extracted core | met |
+| DSB noise figure at 1 MHz, an estimate from .noise | quad frozen in each LO state | tt, ss_cold, ss_hot and ff_cold | 27.6 | 29.0 | 29.4 | dB | ≤ 16 | extracted core | stretch, missed |
+
+**Offset and trim**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Largest DAC step at the output | LO running | tt, ss_cold, ss_hot and ff_cold | 1.94 | 2.13 | 2.33 | mV | ≤ 3 | extracted core | met |
+| DAC range, code 32 to 63 | LO running | tt, ss_cold, ss_hot and ff_cold | 59.6 | 65.5 | 70.0 | mV | ≥ 50 | extracted core | met |
+| DAC range, code 32 to 0 | LO running | tt, ss_cold, ss_hot and ff_cold | -72.3 | -67.6 | -61.5 | mV | ≤ -50 | extracted core | met |
+| Residual output offset after trim | mismatch | ss_cold and ss_hot, 20 samples each | -1.27 |  | 1.48 | mV | ≤ 6 | extracted core | met |
+| Output offset before trim, code 32 | mismatch | ss_cold and ss_hot, 20 samples each | -17.4 |  | 22.2 | mV | reported | extracted core | stretch, reported |
+| Offset after write-back on TRIM, magnitude | load imbalance injected | tt, ss_cold, ss_hot and ff_cold | 0.223 | 0.542 | 0.784 | mV | ≤ 6 (project) | extracted core, RTL in d_cosim | met |
+| TEST_EN to DONE | +40 and -40 mV injected | tt, ss_cold, ss_hot and ff_cold | 7.01 | 7.01 | 7.01 | cycles | ≤ 8 | extracted core, RTL in d_cosim | met |
+| Searched code against the best code | +40 and -40 mV injected | tt, ss_cold, ss_hot and ff_cold | 0 | 0 | 0 | codes | ≤ 1 | extracted core, RTL in d_cosim | met |
+| Comparator input at the CLK fall against its settled value | every search step | tt, ss_cold, ss_hot and ff_cold | 0.00109 | 0.00150 | 0.00873 | mV | ≤ 0.1 (project) | extracted core | met |
+
+**Supply, bias and start-up**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Supply current, LO drive excluded | normal mode, LO running | tt |  | 2.72 |  | mA | ≤ 3.5 | extracted core | met |
+| Common-mode loop phase margin |  | tt, ss_cold, ss_hot and ff_cold | 72.8 | 76.1 | 89.0 | ° | ≥ 55 | extracted core | met |
+| Start-up time after the supply ramp | common modes within 5 mV | tt, ss_cold, ss_hot and ff_cold | 300 | 418 | 563 | ns | ≤ 680 (project) | extracted core | met |
+| Common-mode drift over the last 100 ns |  | tt, ss_cold, ss_hot and ff_cold | 0.0127 | 0.0783 | 0.208 | mV | ≤ 1 (project) | extracted core | met |
+| Output common mode at OUTP and OUTN | settled | tt, ss_cold, ss_hot and ff_cold | 1.07 | 1.11 | 1.12 | V | 1.05 to 1.25 (project) | extracted core | met |
+| Baseband common mode at BBP and BBN | settled | tt, ss_cold, ss_hot and ff_cold | 0.394 | 0.462 | 0.469 | V | 0.3 to 0.55 (project) | extracted core | met |
+
+**Model**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Model conversion gain against the extracted core | same corner |  |  |  |  | dB | ≤ 1 | model | pending |
+| IIP3 |  |  |  |  |  | dBm | ≥ 0 | model | stretch, not run |
+
+**Logic**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Controller bench failures | offsets swept across the range |  |  |  |  | failures | ≤ 0 | RTL in Icarus | pending |
+| Outputs unknown after reset |  |  |  |  |  | outputs | ≤ 0 | RTL in Icarus | pending |
+| Routing violations | stock OpenROAD flow |  |  |  |  | violations | ≤ 0 | routed netlist | pending |
+| Worst setup slack | slow and fast corners, 5 % derate |  |  |  |  | ns | ≥ 0 | routed netlist | pending |
+| Worst hold slack | slow and fast corners, 5 % derate |  |  |  |  | ns | ≥ 0 | routed netlist | pending |
+
+**Layout**
+
+| Parameter | Conditions | Corners | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Core DRC, kit deck | no violation |  |  |  |  |  |  | layout | met |
+| Core LVS against cells/lugmix_core.spice | 17 devices and 12 ports match |  |  |  |  |  |  | layout | met |
+| Core area |  |  |  | 14,547 |  | µm² |  | layout | reported |
+| Core wiring capacitance, extracted |  |  |  | 1,145 |  | fF |  | layout | reported |
+<!-- end generated electrical -->
+
+## Plots
+
+<!-- begin generated plots: doc/datasheet.py, edit the generator -->
+![Gain against input power](lugmix_gain.png)
+
+Conversion gain against available input power at tt. The model's sweep is not in this run. The points are the compression bench's two levels on the extracted core. From the `signoff run` of commit bc335b6 on signoff/lugmix.toml and signoff/lugmix_core.toml (a clean clone).
+
+![Output offset against code](lugmix_dac_offset.png)
+
+Differential output offset against trim code at tt, from the dac bench's raw file on the extracted core, with the LO running. From the `signoff run` of commit bc335b6 on signoff/lugmix.toml and signoff/lugmix_core.toml (a clean clone).
+
+![Offset before and after trim](lugmix_trim_offset.png)
+
+Output offset before trim and the residual after trim in every mismatch sample of the trim bench at ss_cold and ss_hot, 20 samples each, on the extracted core with the transistor comparator deciding. From the `signoff run` of commit bc335b6 on signoff/lugmix.toml and signoff/lugmix_core.toml (a clean clone).
+<!-- end generated plots -->
+
+## Production trim
+
+The offset is trimmed once, on the tester, with the LO running at its operating amplitude
+and the RF port terminated without signal, because the LO sets the offset that is trimmed
+and an RF tone would reach the comparator as baseband. The search runs on CLK while
+TEST_EN is high. After it the tester holds the code on TRIM[5:0] for normal operation.
+
+1. Power up with TEST_EN low, the LO running and the RF port terminated. Wait for the common
+   modes to settle (the start-up rows in the table). The system testbench asserts TEST_EN
+   730 ns after the end of its 20 ns supply ramp.
+2. Run CLK and assert TEST_EN. The DAC takes CODE at once, and CODE starts at 100000.
+3. The controller sets one bit per CLK cycle, MSB first, and keeps it while DEC is low.
+   DONE rises with the last step.
+4. Latch CODE[5:0] while DONE is high and drive it on TRIM[5:0].
+5. Drop TEST_EN. The DAC takes TRIM at once, and CODE, DONE and the search reset.
+
+While TEST_EN is high the DAC sinks one more unit (half a step) from OUTP, so the search
+ends on the code nearest to zero offset and not on the one below it. That unit goes to VDD
+when TEST_EN is low, and the correction is then (2·TRIM - 64) units.
+
+| Event | Timing | Set by |
+|---|---|---|
+| CLK | 20 MHz, 50 % duty. The controller takes DEC on the rising edge, and the comparator decides while CLK is low | benches, RTL |
+| TEST_EN rise | any phase to CLK. The first synchroniser flop takes the falling edge | RTL |
+| Search start | the first rising edge after that falling edge | RTL |
+| DONE rise | on the sixth rising edge after the search starts, 6.5 to 7.5 CLK periods after TEST_EN depending on its phase. The limit is 8 periods (row search_cycles) | RTL, search bench |
+| CODE valid | from the DONE rise until TEST_EN falls. During the search CODE shows the trial codes | RTL |
+| TRIM set-up | TRIM must hold the latched code before TEST_EN falls. The system testbench drives TRIM from the DONE rise and drops TEST_EN one CLK period later | system bench |
+| TEST_EN fall | resets the search asynchronously: DONE falls and CODE returns to 100000. D follows TRIM without a clock | RTL |
+| Output valid | the system testbench averages the offset after write-back (row writeback_offset) from 19 ns to 60 ns after TEST_EN falls | system bench |
+
+The search testbench raises TEST_EN 0.2 ns before a rising CLK edge, which gives 7.0 periods
+by the RTL. A TEST_EN rise just after a falling edge gives the longest wait, 7.5 periods.
+
+## Application notes
+
+**LO drive.** The switching quad is characterised with a 0.3 V peak sine per side from
+50 Ω, and no other LO amplitude was run. The gain and the offset both depend on it. The LO
+must be AC-coupled, because the bias cell sets the LO common mode with a replica that tracks
+the threshold voltage. At power-up the on-chip feeds charge the coupling capacitors, so a
+larger capacitor than the 5 pF of the testbenches lengthens start-up. Trim with the LO that
+will run in the application, since its feedthrough and switching products are part of the
+offset that the trim cancels.
+
+**RF coupling.** The RF pins are gates and present a high impedance, so the pins see almost
+the whole source EMF. Available power is that of the 100 Ω differential source, which makes
+-12 dBm a 0.225 V peak differential EMF, and the gain is taken from the differential pin
+voltage to the differential baseband voltage. Couple each side through a capacitor (5 pF in
+the testbenches), because the common mode is set on chip. Terminate the port without signal
+during trim.
+
+**VCMREF.** The CMFB amplifier holds the common mode of OUTP and OUTN near VCMREF. Its input
+is a gate, and the testbenches drive 1.15 V through 1 kΩ. That value sits in the middle of
+the output swing window at the slow corner and 1.62 V, and no other value was run.
+BBP and BBN sit one follower V_GS lower, and the next stage must accept that common mode
+(row startup_bbcm). The loop gain of the CMFB is low, so the output common mode moves
+somewhat with process and temperature (row startup_outcm).
+
+**IBIAS.** Every current in the IP is mirrored from IBIAS, so the gain, the supply current
+and the DAC step all scale with it. A code trimmed at one IBIAS holds only at that IBIAS.
