@@ -350,3 +350,37 @@ netlist run is not part of a bench.
 The logic bench does not catch a first synchroniser flop on the rising edge, because the
 zero-delay RTL then gives 7.998 cycles. The search bench, with the transistor delays,
 covers that case.
+
+## The real-number model
+
+The model bench (`benches/model.py`) takes G_m, V_3 and k_sw from the core with its bias
+and CMFB and the LO held static, R_L and the output pole from a test current into OUTP
+and OUTN with the LO running, and A_buf and the DAC step from the followers and the DAC
+alone. It then runs benches/gain.sp itself on the transistors. The first runs gave these
+findings (`signoff sim signoff/lugmix.toml model --corner C`).
+
+| Corner | gm_dc_ms / gm_rf_ms | k_sw | R_L (kohm) | model / chain gain (dB) |
+|---|---|---|---|---|
+| tt | 2.239 / 2.738 | 0.957 | 1.643 | 8.373 / 8.226 |
+| ss_cold | 2.098 / 2.755 | 0.964 | 1.788 | 9.215 / 9.022 |
+| ss_hot | 2.125 / 2.914 | 0.949 | 1.841 | 9.817 / 9.648 |
+| ff_cold | 2.624 / 2.956 | 0.960 | 1.418 | 7.831 / 7.713 |
+
+The G_m at 2.455 GHz is 1.0 to 2.7 dB above the DC value, so a model built on the DC G_m
+would miss the 1 dB row at three corners. k_sw reads about 0.95 rather than the 0.8 of
+the budget. It is the quad's fundamental weight from 17 static LO voltages, and this
+static estimate probably accounts for the model's steady 0.12 to 0.19 dB excess.
+
+The model compresses far less than the transistors. Its drop at -12 dBm comes from the
+pair alone (0.10 to 0.15 dB), while the compression bench reads 0.23 to 0.71 dB, because
+the quad's and the loads' headroom dominate. The model's IIP3 and -1 dB point are
+therefore optimistic.
+
+The first buffer and DAC deck kept the 10 kohm resistor that stands in for the DAC
+reference in the top cell's bench surroundings, which took the reference current, so the
+DAC step read 1e-5 mV. The deck now leaves it out.
+
+With the sense resistors drawn at half length (the planted fault), R_L at tt falls from
+1.643 to 0.964 kohm and the model's gain from 8.373 to 3.766 dB, against 3.620 dB on the
+transistors, so model_gain still holds and conv_gain fails at every corner (3.01 to
+5.19 dB).
