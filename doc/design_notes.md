@@ -376,9 +376,10 @@ pair alone (0.10 to 0.15 dB), while the compression bench reads 0.23 to 0.71 dB,
 the quad's and the loads' headroom dominate. The model's IIP3 and -1 dB point are
 therefore optimistic.
 
-The first buffer and DAC deck kept the 10 kohm resistor that stands in for the DAC
-reference in the top cell's bench surroundings, which took the reference current, so the
-DAC step read 1e-5 mV. The deck now leaves it out.
+The first buffer and DAC deck kept the 10 kohm resistor that takes the bias cell's DAC
+reference current in the decks without a DAC. With the DAC present, the resistor took
+that current instead of the DAC's reference diode, so the DAC step read 1e-5 mV. The
+buffer and DAC deck now leaves it out.
 
 With the sense resistors drawn at half length (the planted fault), R_L at tt falls from
 1.643 to 0.964 kohm and the model's gain from 8.373 to 3.766 dB, against 3.620 dB on the
