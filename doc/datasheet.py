@@ -74,8 +74,8 @@ PARAMETERS = {
     "startup_drift": ("Common-mode drift over the last 100 ns", ""),
     "startup_outcm": ("Output common mode at OUTP and OUTN", "settled"),
     "startup_bbcm": ("Baseband common mode at BBP and BBN", "settled"),
-    "model_gain": ("Model conversion gain against the extracted core", "same corner"),
-    "iip3": ("IIP3", ""),
+    "model_gain": ("Model conversion gain error against the extracted core", "same corner, magnitude"),
+    "iip3": ("IIP3", "two tones, Gm pair compression alone"),
     "logic_bench": ("Controller bench failures", "offsets swept across the range"),
     "logic_reset": ("Outputs unknown after reset", ""),
     "flow_violations": ("Routing violations", "stock OpenROAD flow"),
@@ -735,6 +735,10 @@ def plot_block(plans, name, core):
             parts.append(
                 f"The line is the model's sweep, whose input -1 dB point is {number(plan['p1db'])} dBm"
                 if plan["p1db"] is not None else "The line is the model's sweep, which does not reach its -1 dB point"
+            )
+            parts.append(
+                "The model compresses in its Gm pair alone and leaves out the headroom of the quad and the "
+                "loads, so it compresses less than the transistors and its -1 dB point is optimistic"
             )
         else:
             parts.append("The model's sweep is not in this run")

@@ -206,8 +206,8 @@ when TEST_EN is low, and the correction is then (2·TRIM - 64) units.
 | TEST_EN fall | resets the search asynchronously: DONE falls and CODE returns to 100000. D follows TRIM without a clock | RTL |
 | Output valid | the system testbench averages the offset after write-back (row writeback_offset) from 19 ns to 60 ns after TEST_EN falls | system bench |
 
-The search testbench raises TEST_EN 0.2 ns before a rising CLK edge, which gives 7.0 periods
-by the RTL. A TEST_EN rise just after a falling edge gives the longest wait, 7.5 periods.
+A TEST_EN rise just after a falling CLK edge gives the longest wait, 7.5 periods, and the
+search testbench raises TEST_EN 0.2 ns after a falling edge for that reason.
 
 ## Application notes
 
