@@ -25,6 +25,10 @@ TEST_CURRENT = 5e-6
 LOAD_SETTLE = 20e-9
 LOAD_STOP = LOAD_SETTLE + 1 / TEST_HZ
 
+# Larger test currents, up to about the output swing at -12 dBm, show how the quad
+# and the loads run out of headroom.
+LOAD_LEVELS = [100e-6, 200e-6]
+
 # static LO states for k_sw, differential volts, beyond the running peak
 LO_SWEEP = [0.0, 0.02, 0.04, 0.06, 0.08, 0.1, 0.12, 0.15, 0.18, 0.22, 0.26, 0.3, 0.35, 0.4, 0.5, 0.6, 0.7]
 
@@ -114,12 +118,25 @@ Cbbn bbn 0 2p
 X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
 """,
             "* test current into OUTP and out of OUTN",
-            f"Itest outn outp sin(0 {TEST_CURRENT:.6g} {TEST_HZ:.6g})",
+            f".param itest={TEST_CURRENT:.6g}",
+            f"Itest outn outp sin(0 {{itest}} {TEST_HZ:.6g})",
             "",
             ".control",
             "save v(outp) v(outn) v(lop) v(lon)",
             f"tran 10p {LOAD_STOP * 1e9:.6g}n 0 10p",
             "write load.raw v(outp) v(outn) v(lop) v(lon)",
+        ]
+        + [
+            line
+            for index, level in enumerate(LOAD_LEVELS)
+            for line in (
+                f"alterparam itest = {level:.6g}",
+                "reset",
+                f"tran 10p {LOAD_STOP * 1e9:.6g}n 0 10p",
+                f"write load_{index:02d}.raw v(outp) v(outn)",
+            )
+        ]
+        + [
             "quit",
             ".endc",
             ".end",
@@ -136,7 +153,18 @@ def load_figures(run_dir):
     lo_periods = int(round((LOAD_STOP - LOAD_SETTLE) * LO_HZ))
     lo_peak = tone_fit(time, waves["v(lop)"] - waves["v(lon)"], LO_HZ, LOAD_SETTLE, lo_periods)[0]
     common = tone_fit(time, (waves["v(outp)"] + waves["v(outn)"]) / 2, TEST_HZ, LOAD_SETTLE, 1)[2]
-    return {"r_load_ohm": resistance, "tau_s": tau, "lo_peak_v": lo_peak, "out_cm_v": common}
+
+    # output headroom
+    linear = []
+    measured = []
+    for index, level in enumerate([TEST_CURRENT] + LOAD_LEVELS):
+        if index:
+            waves = read_raw(run_dir / f"load_{index - 1:02d}.raw")
+        output = waves["v(outp)"] - waves["v(outn)"]
+        linear.append(2 * level * resistance / math.hypot(1.0, 2 * math.pi * TEST_HZ * tau))
+        measured.append(tone_fit(waves["time"], output, TEST_HZ, LOAD_SETTLE, 1)[0])
+    v3_out = model.output_third_order(linear, measured)
+    return {"r_load_ohm": resistance, "tau_s": tau, "lo_peak_v": lo_peak, "out_cm_v": common, "v3_out_v": v3_out}
 
 
 def gm_deck(lo_peak):
@@ -326,6 +354,7 @@ def run_model(run_dir, params):
             ("RL", "r_load_ohm"),
             ("TAU", "tau_s"),
             ("ABUF", "a_buf"),
+            ("V3_OUT", "v3_out_v"),
             ("PIN_RATIO", "pin_ratio"),
         ]
     ]
@@ -413,6 +442,7 @@ def main():
         "r_load_ohm": load["r_load_ohm"],
         "tau_s": load["tau_s"],
         "a_buf": follower["a_buf"],
+        "v3_out_v": load["v3_out_v"],
         "pin_ratio": pair["pin_ratio"],
         "lo_peak_v": load["lo_peak_v"],
         "dac_step_v": follower["dac_current"] * load["r_load_ohm"] * follower["a_buf"],
@@ -441,6 +471,7 @@ def main():
             "k_sw": pair["k_sw"],
             "r_load_kohm": 1e-3 * load["r_load_ohm"],
             "tau_ns": 1e9 * load["tau_s"],
+            "v3_out_mv": 1e3 * load["v3_out_v"],
             "a_buf": follower["a_buf"],
             "lo_peak_v": load["lo_peak_v"],
             "pin_ratio": pair["pin_ratio"],

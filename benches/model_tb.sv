@@ -9,6 +9,7 @@ module model_tb;
   parameter real RL = 1.9e3;
   parameter real TAU = 2.5e-9;
   parameter real ABUF = 0.93;
+  parameter real V3_OUT = 1.0e3;
   parameter real PIN_RATIO = 1.0;    // RF pin voltage over source EMF at the RF
 
   localparam real PI = 3.14159265358979;
@@ -24,7 +25,8 @@ module model_tb;
   real t_level;
 
   lugmix_mixer #(
-      .GM0(GM0), .V3(V3), .KSW(KSW), .RL(RL), .TAU(TAU), .ABUF(ABUF), .STEP(STEP)
+      .GM0(GM0), .V3(V3), .KSW(KSW), .RL(RL), .TAU(TAU), .ABUF(ABUF), .V3_OUT(V3_OUT),
+      .STEP(STEP)
   ) dut (
       .v_rf(v_rf), .offset(0.0), .v_bb(v_bb)
   );

@@ -75,7 +75,7 @@ PARAMETERS = {
     "startup_outcm": ("Output common mode at OUTP and OUTN", "settled"),
     "startup_bbcm": ("Baseband common mode at BBP and BBN", "settled"),
     "model_gain": ("Model conversion gain error against the extracted core", "same corner, magnitude"),
-    "iip3": ("IIP3", "two tones, Gm pair compression alone"),
+    "iip3": ("IIP3", "two tones, optimistic (see the gain plot)"),
     "logic_bench": ("Controller bench failures", "offsets swept across the range"),
     "logic_reset": ("Outputs unknown after reset", ""),
     "flow_violations": ("Routing violations", "stock OpenROAD flow"),
@@ -737,8 +737,9 @@ def plot_block(plans, name, core):
                 if plan["p1db"] is not None else "The line is the model's sweep, which does not reach its -1 dB point"
             )
             parts.append(
-                "The model compresses in its Gm pair alone and leaves out the headroom of the quad and the "
-                "loads, so it compresses less than the transistors and its -1 dB point is optimistic"
+                "The model takes its compression from the Gm pair and from the output node driven by a test "
+                "current, which leaves out the RF swing on the quad, so it compresses less than the transistors "
+                "and its -1 dB point is optimistic"
             )
         else:
             parts.append("The model's sweep is not in this run")

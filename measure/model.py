@@ -172,6 +172,18 @@ def third_order(amplitudes, currents):
     return float(linear), float(math.sqrt(-0.75 * linear / cubic))
 
 
+def output_third_order(linear, measured):
+    """V_3 of the output node, v = v_lin (1 - (v_lin/V_3)^2), from test-current runs.
+
+    linear holds the amplitudes that R_L and the pole alone would give, measured the
+    amplitudes seen. The smallest level must be in the linear range.
+    """
+    scale, v3 = third_order(linear, measured)
+    if abs(scale - 1.0) > 0.05:
+        raise ValueError(f"the small-signal output is {scale:.3f} of R_L's, so R_L does not fit the levels")
+    return v3
+
+
 def _series(time, values):
     time, values = waveform(time, values)
     return time, np.asarray(values, dtype=float)

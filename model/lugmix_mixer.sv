@@ -13,6 +13,7 @@ module lugmix_mixer #(
     parameter real RL = 1.9e3,       // load resistance per side, LO running (ohm)
     parameter real TAU = 2.5e-9,     // output pole time constant (s)
     parameter real ABUF = 0.93,      // follower gain
+    parameter real V3_OUT = 1.0e3,   // output third-order voltage (V, differential)
     parameter real LO_HZ = 2.45e9,
     parameter real STEP = 10.0       // update interval (ps)
 ) (
@@ -23,36 +24,38 @@ module lugmix_mixer #(
 
   localparam real PI = 3.14159265358979;
 
-  real v_knee;
-  real i_knee;
   real smoothing;
   real i_pair;
   real lo;
   real i_out;
+  real v_linear;
   real v_out;
 
-  // pair transfer
-  // The cubic turns over at V_3/√3, so beyond that the current is held at its peak,
-  // as the pair's current is limited by its tail.
-  function automatic real pair_current(input real v);
+  // odd cubic
+  // The cubic turns over at V_3/√3, so beyond that it is held at its peak, as the
+  // pair's current is limited by its tail and the output by its supply.
+  function automatic real cubic(input real v, input real third);
+    real knee;
     real clipped;
-    clipped = (v > v_knee) ? v_knee : ((v < -v_knee) ? -v_knee : v);
-    return GM0 * clipped * (1.0 - (clipped / V3) * (clipped / V3));
+    knee = third / $sqrt(3.0);
+    clipped = (v > knee) ? knee : ((v < -knee) ? -knee : v);
+    return clipped * (1.0 - (clipped / third) * (clipped / third));
   endfunction
 
   initial begin
-    v_knee = V3 / $sqrt(3.0);
     smoothing = 1.0 - $exp(-STEP * 1.0e-12 / TAU);
+    v_linear = 0.0;
     v_out = 0.0;
     v_bb = 0.0;
   end
 
   always #(STEP) begin
     // quad and load
-    i_pair = pair_current(v_rf);
+    i_pair = GM0 * cubic(v_rf, V3);
     lo = ($sin(2.0 * PI * LO_HZ * $realtime * 1.0e-12) >= 0.0) ? 1.0 : -1.0;
     i_out = KSW * lo * i_pair;
-    v_out = v_out + smoothing * (RL * i_out - v_out);
+    v_linear = v_linear + smoothing * (RL * i_out - v_linear);
+    v_out = cubic(v_linear, V3_OUT);
 
     // followers
     v_bb = ABUF * v_out + offset;

@@ -244,6 +244,20 @@ def test_third_order_bad_input():
         model.third_order([0.1, 0.2], [2e-4, -3e-4])
 
 
+def test_output_third_order_in_either_order():
+    linear = np.array([0.01, 0.3, 0.6])
+    for order in (slice(None), slice(None, None, -1)):
+        measured = linear * (1 - 0.75 * (linear / 3.0) ** 2)
+        assert model.output_third_order(linear[order], measured[order]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_output_third_order_wrong_load_fails():
+    linear = np.array([0.01, 0.3, 0.6])
+    measured = 2 * linear * (1 - 0.75 * (linear / 3.0) ** 2)
+    with pytest.raises(ValueError, match="does not fit"):
+        model.output_third_order(linear, measured)
+
+
 def two_tone_output(amplitude, a1=1.0, a3=0.4):
     """Baseband tones at 5 and 6 MHz through y = a1 x - a3 x^3."""
     time = np.linspace(0, 1.2e-6, 240001)
@@ -358,6 +372,21 @@ def test_model_compression_follows_v3(tmp_path):
         gains.append(amplitude / model.emf_amplitude(level))
     pin = model.emf_amplitude(-10.0)
     assert gains[2] / gains[0] == pytest.approx(1 - 0.75 * (pin / v3) ** 2, rel=2e-3)
+
+
+def test_model_output_compression_follows_v3_out(tmp_path):
+    # a linear pair, so only the output cubic compresses the baseband tone, and at
+    # -10 dBm the output (about 0.19 V) stays under the knee at V_3,out/sqrt(3)
+    params = {"GM0": 2.7e-3, "V3": 1.0e3, "KSW": 1.0, "RL": 400.0, "TAU": 2.5e-9, "ABUF": 1.0,
+              "V3_OUT": 0.5, "PIN_RATIO": 1.0}
+    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=30"], **params)
+    gains = []
+    for level in (-40.0, -10.0):
+        rows = data[np.isclose(data[:, 0], level)]
+        amplitude = tone_fit(rows[:, 1], rows[:, 2], IF_HZ, 0.0, 1)[0]
+        gains.append(amplitude / model.emf_amplitude(level))
+    output = gains[0] * model.emf_amplitude(-10.0)
+    assert gains[1] / gains[0] == pytest.approx(1 - 0.75 * (output / params["V3_OUT"]) ** 2, rel=5e-3)
 
 
 def test_garbled_model_output_fails(tmp_path):

@@ -371,10 +371,21 @@ would miss the 1 dB row at three corners. k_sw reads about 0.95 rather than the 
 the budget. It is the quad's fundamental weight from 17 static LO voltages, and this
 static estimate probably accounts for the model's steady 0.12 to 0.19 dB excess.
 
-The model compresses far less than the transistors. Its drop at -12 dBm comes from the
-pair alone (0.10 to 0.15 dB), while the compression bench reads 0.23 to 0.71 dB, because
-the quad's and the loads' headroom dominate. The model's IIP3 and -1 dB point are
-therefore optimistic.
+The first model compressed far less than the transistors. Its drop at -12 dBm came
+from the pair alone (0.10 to 0.15 dB), while the compression bench reads 0.23 to 0.71 dB,
+because the quad's and the loads' headroom dominate. The load run now also drives 100
+and 200 uA of test current, about the output swing at -12 dBm, and a cubic fitted to the
+output amplitudes gives V_3 of the output node, which the model applies after the pole.
+
+| Corner | V_3 out (V) | model drop at -12 dBm (dB), pair alone / with output | IIP3 (dBm), pair alone / with output |
+|---|---|---|---|
+| tt | 4.82 | 0.10 / 0.19 | 7.64 / 4.49 |
+| ss_hot | 3.09 | 0.15 / 0.48 | 5.78 / 0.49 |
+| ff_cold | 6.99 | 0.11 / 0.15 | 7.10 / 5.67 |
+
+The model still compresses less than the compression bench (0.27, 0.71 and 0.23 dB at
+these corners), because a test current at the outputs leaves out the RF swing on the
+quad's sources. Its IIP3 and -1 dB point remain optimistic by that much.
 
 The first buffer and DAC deck kept the 10 kohm resistor that takes the bias cell's DAC
 reference current in the decks without a DAC. With the DAC present, the resistor took
