@@ -384,8 +384,8 @@ output amplitudes gives V_3 of the output node, which the model applies after th
 | ff_cold | 6.99 | 0.11 / 0.15 | 7.10 / 5.67 |
 
 The model still compresses less than the compression bench (0.27, 0.71 and 0.23 dB at
-these corners), because a test current at the outputs leaves out the RF swing on the
-quad's sources. Its IIP3 and -1 dB point remain optimistic by that much.
+these corners), probably because a test current at the outputs leaves out the RF
+swing on the quad's sources. Its IIP3 and -1 dB point remain optimistic.
 
 The first buffer and DAC deck kept the 10 kohm resistor that takes the bias cell's DAC
 reference current in the decks without a DAC. With the DAC present, the resistor took
