@@ -396,3 +396,11 @@ With the sense resistors drawn at half length (the planted fault), R_L at tt fal
 1.643 to 0.964 kohm and the model's gain from 8.373 to 3.766 dB, against 3.620 dB on the
 transistors, so model_gain still holds and conv_gain fails at every corner (3.01 to
 5.19 dB).
+
+## A planted fault that no longer applied
+
+The CMFB change above moved the lines next to the amplifier's inputs, and the patch of
+the cmfb_inputs_swapped fault no longer applied. `.ci/run` on a clean clone of commit
+9fd952d failed there (faults: "1 out of 1 hunk FAILED"), while every row was met. The
+patch was remade against the new cell, and tests/test_fault_patches.py now tries each
+fault patch on a copy of the files it edits, so a stale patch shows in pytest.
