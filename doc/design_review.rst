@@ -44,14 +44,16 @@ named here are recorded with their figures in ``doc/design_notes.md``.
        1.2 to 3 dB above the DC slope, and a model built on the DC value reads low.
      - major
      - G_m is taken at 2.455 GHz with the real tail for the gain budget and the model.
-     - the recorded G_m run at DC and 2.455 GHz; model_gain once the model exists.
+     - model_gain at every corner, with the model bench printing gm_dc_ms and gm_rf_ms
+       side by side.
    * - R5
      - With both synchroniser flops on the rising edge, TEST_EN just after an edge
        gives DONE at 8.01 cycles, and a late catch gives 9.
      - major
      - The raw TEST_EN selects CODE and enables the comparator, CODE is held at
        100000 in reset, and the first synchroniser flop takes the falling edge.
-     - search_cycles with TEST_EN 0.2 ns before a rising edge at every corner.
+     - search_cycles with TEST_EN 0.2 ns after a falling edge, the worst phase, at every
+       corner, and the logic bench's sweep of TEST_EN phases.
    * - R6
      - A 1 sigma MSB error of 0.3u at the 31 to 32 carry makes a 3.4 mV step at
        ss_hot and a 6.2 mV residual.
@@ -66,8 +68,8 @@ named here are recorded with their figures in ``doc/design_notes.md``.
      - minor
      - TEST_EN low resets every flop asynchronously, the synchroniser included, and
        the release passes through the synchroniser.
-     - The system and search benches start the controller from power-up. The Icarus
-       reset test (logic_reset) is not built yet and is listed as pending.
+     - The system and search benches start the controller from power-up, and the
+       Icarus reset test (logic_reset) holds CLK still through power-up.
    * - R8
      - A TRIM bus wired in reverse, or a mux that passes CODE instead of TRIM, leaves
        the system gain unchanged, so the main rows still pass.
@@ -75,8 +77,8 @@ named here are recorded with their figures in ``doc/design_notes.md``.
      - The system bench writes the searched code back on TRIM and prints no gain
        unless the offset after write-back, with TEST_EN low, is within the
        residual_offset limit and the written code equals the searched one.
-     - main_tt and main. The logic bench and the reversed-TRIM logic fault are not
-       built yet and are listed as pending.
+     - main_tt and main, the logic bench (logic_bench), and the reversed-TRIM logic
+       fault, which the logic bench catches.
    * - R9
      - The locked rows would judge the schematic core, conv_gain included.
      - minor
@@ -115,7 +117,8 @@ A second reading of the plan and the specification found one more case.
        searched code. The same offset is judged at every corner by the project's own
        row writeback_offset.
      - main_tt, main and writeback_offset, with tests of the gating in
-       tests/test_trim_benches.py. The reversed-TRIM logic fault is not built yet.
+       tests/test_trim_benches.py, and the reversed-TRIM logic fault, caught by
+       logic_bench.
 
 Review of the first cut
 -----------------------
