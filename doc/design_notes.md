@@ -321,6 +321,21 @@ disagrees with the latch": DEC at the CLK rise did not match the latch outputs i
 its eight transients. The cause has not been found, so the F2 figures above (sigma 0.49
 and 0.53 mV) stand only for the design they ran on.
 
+The bench was run again on commit 2490626, after the CMFB change, with every sample of a
+corner in parallel (`signoff sim signoff/mismatch/lugmix.toml comp_offset --corner ss_cold
+--samples 20 -j 8`, then the same at ss_hot). All 40 samples ended, in about 6 minutes a
+corner, and none failed the latch check.
+
+| Corner | offset sigma (mV) | offset mean (mV) | decision (ns) |
+|---|---|---|---|
+| ss_cold | 0.490 | -0.051 | 5.6 to 16.1 |
+| ss_hot | 0.538 | -0.038 | 3.3 to 4.3 |
+
+Why sample 1 disagreed on bc335b6 is still not known. The slowest decision in the new
+run is again sample 1 at ss_cold (16.1 ns), which points to a near-metastable decision
+of the SR latch in that sample, but this was not checked.
+
+
 ## The worst TEST_EN phase
 
 The search bench first raised TEST_EN 0.2 ns before a rising CLK edge, taken as the
