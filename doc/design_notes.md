@@ -282,6 +282,7 @@ to 1.48 mV, dac range at least 59.6 mV, step at most 2.33 mV).
 | F1 | `signoff sim signoff/lugmix.toml search --corner tt` | code_error 0, done_cycles 7.009 |
 | F2 | `make comp-offset` (`signoff sim signoff/mismatch/lugmix.toml comp_offset --corner ss_cold,ss_hot --samples 20`), first-cut latch | sigma 0.595 / 0.712 mV, mean +0.210 / +0.186 mV |
 | F2 | the same, latch four times wider | sigma 0.491 / 0.533 mV, mean -0.105 / -0.082 mV |
+| F2 | the same on the final design (commit 2490626), with `-j 8` | sigma 0.490 / 0.538 mV, mean -0.051 / -0.038 mV |
 | F3 | the two F1 trim runs | settling_mv at most 0.058 mV (CI seed) and 0.047 mV (seed 4242) |
 | F3 | `signoff sim signoff/lugmix.toml trim --corner tt --samples 2`, final commit | settling_mv 0.0014 to 0.0054 mV, residual -1.77 to +0.24 mV |
 | F4 | `make dac-mismatch` (`dac_codes`, ff_cold and ss_hot, 20 samples each), 0.5 uA unit on the schematic core | range_top 48.78 to 70.74 mV (4 of 40 under 50 mV), step at most 2.50 mV |
