@@ -1,0 +1,47 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+from doc import bench_cost
+
+
+def make_run(folder, start, stop, log="run.log"):
+    folder.mkdir(parents=True)
+    first, last = folder / "run.sp", folder / log
+    first.write_text("* deck\n")
+    last.write_text("done\n")
+    os.utime(first, (start, start))
+    os.utime(last, (stop, stop))
+
+
+def test_costs_sum_runs_and_put_the_costliest_first(tmp_path):
+    make_run(tmp_path / "spec" / "gain" / "tt", 1000, 1060)
+    make_run(tmp_path / "spec" / "gain" / "ss_cold", 1000, 1180)
+    make_run(tmp_path / "spec" / "trim" / "ss_cold_1", 2000, 2600, "command.log")
+    make_run(tmp_path / "faults" / "cmfb_inputs_swapped" / "run" / "spec" / "cmfb" / "tt", 0, 30)
+    rows = bench_cost.costs(tmp_path)
+    assert rows == [
+        ("trim", 1, pytest.approx(10.0)),
+        ("gain", 2, pytest.approx(4.0)),
+        ("fault cmfb_inputs_swapped: cmfb", 1, pytest.approx(0.5)),
+    ]
+
+
+def test_order_follows_cost_not_name(tmp_path):
+    make_run(tmp_path / "spec" / "alpha" / "tt", 0, 60)
+    make_run(tmp_path / "spec" / "beta" / "tt", 0, 600)
+    assert [row[0] for row in bench_cost.costs(tmp_path)] == ["beta", "alpha"]
+    make_run(tmp_path / "spec" / "alpha" / "ss_hot", 0, 1200)
+    assert [row[0] for row in bench_cost.costs(tmp_path)] == ["alpha", "beta"]
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench_cost.costs(tmp_path / "absent")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(ValueError):
+        bench_cost.costs(tmp_path / "empty")
+    result = subprocess.run([sys.executable, "doc/bench_cost.py", str(tmp_path / "absent")], capture_output=True, text=True)
+    assert result.returncode != 0
