@@ -43,11 +43,11 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(rfp) v(rfn) v(bbp) v(bbn) v(outp)
 .control
-tran 10p 300n 0 10p
+tran 10p 250n 0 10p
 write compression.raw
 alterparam rf_amp=0.225
 reset
-tran 10p 300n 0 10p
+tran 10p 250n 0 10p
 set appendwrite
 write compression.raw
 .endc

@@ -10,8 +10,8 @@ from measure.raw import read_raw
 from measure.signals import IF_HZ, RF_HZ
 from measure.tone import tone_fit
 
-# The first 100 ns let the outputs settle after the operating point.
-START = 100e-9
+# The outputs have settled 50 ns after the operating point.
+START = 50e-9
 IF_PERIODS = 1
 RF_PERIODS = 491
 

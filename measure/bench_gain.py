@@ -7,8 +7,9 @@ from measure.raw import read_raw
 from measure.signals import IF_HZ, RF_HZ
 from measure.tone import tone_fit
 
-# The first 100 ns let the baseband settle after the operating point.
-START = 100e-9
+# The baseband has settled 50 ns after the operating point. From 40 to 60 ns the gain
+# moves by less than 0.001 dB at tt, ss_cold and ss_hot.
+START = 50e-9
 IF_PERIODS = 1
 RF_PERIODS = 491
 

@@ -420,3 +420,25 @@ the cmfb_inputs_swapped fault no longer applied. `.ci/run` on a clean clone of c
 9fd952d failed there (faults: "1 out of 1 hunk FAILED"), while every row was met. The
 patch was remade against the new cell, and tests/test_fault_patches.py now tries each
 fault patch on a copy of the files it edits, so a stale patch shows in pytest.
+
+## Idle time in the RF gain benches
+
+The gain, compression, noise and core benches each ran 300 ns and fitted one 5 MHz period
+from 100 ns. Their waveforms show the baseband settled well before that. Fitting the same
+runs from 40, 50 and 60 ns moves the figures by less than 0.001 dB, so the fit now starts at
+50 ns and the transients end at 250 ns, a sixth less simulated time at the same 10 ps step.
+The figures below are the 300 ns runs of `signoff sim` at 10 ps, read from 100 ns and from
+50 ns.
+
+| Bench, corner | Figure | From 100 ns | From 50 ns |
+|---|---|---|---|
+| gain, tt | gain_db | 8.2255 | 8.2262 |
+| gain, ss_cold | gain_db | 9.0220 | 9.0226 |
+| compression, tt | drop_db | 0.2590 | 0.2596 |
+| compression, ss_hot | drop_db | 0.7077 | 0.7123 |
+| core, tt | gain_db | 8.6095 | 8.6102 |
+| core, ss_cold | gain_db | 9.2607 | 9.2645 |
+
+The compression drop at ss_hot moves by 0.005 dB against its 0.29 dB margin. Between 40 and
+60 ns it stays within 0.0004 dB, so the shift comes from the window's place, not from
+settling.
