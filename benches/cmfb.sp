@@ -80,8 +80,10 @@ cw_outn2 outn2 0 20f
 cw_cms2 cms2 0 5f
 cw_cmc2 cmcy2 0 10f
 
-.save v(cmcx1) i(vprobe1) v(cmcx2) i(vprobe2)
+.save v(cmcx1) i(vprobe1) v(cmcx2) i(vprobe2) v(outp1) v(outn1) v(outp2) v(outn2)
 .control
+op
+write cmfb_op.raw v(outp1) v(outn1) v(outp2) v(outn2)
 ac dec 40 1k 10G
 write cmfb.raw v(cmcx1) i(vprobe1) v(cmcx2) i(vprobe2)
 alterparam vac=0

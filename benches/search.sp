@@ -4,22 +4,24 @@
 
 * timing
 * One transient holds both searches, because d_cosim does not restart on a
-* second tran. The run starts from the operating point, where the bridges
-* read code 0, and the first 50 ns let the code settle. CLK rises at 50 ns
-* and every 50 ns after. Each TEST_EN rise comes 0.2 ns after a falling
-* edge, the worst phase, because the first synchroniser flop then waits a
-* whole cycle. After each search the tester writes the code back, then the
-* code above it, so the post script can place the zero crossing.
-.param t_test1=75.2n
-.param t_back1=500n
-.param t_next1=550n
-.param t_flip=600n
-.param t_test2=625.2n
-.param t_back2=1050n
-.param t_next2=1100n
+* second tran. The run starts from the operating point with CLK high, where the
+* bridges read code 0. CLK falls at 25 ns and every 50 ns after. Each TEST_EN
+* rise comes 0.2 ns after a falling edge, the worst phase, because the first
+* synchroniser flop then waits a whole cycle. TEST_EN stays high for 8.5 cycles,
+* so a late DONE is still measured. After each search the tester writes the code
+* back, then the code above it, 30 ns each (more than six output time constants),
+* so the post script can place the zero crossing.
+.param t_test1=25.2n
+.param t_back1=450n
+.param t_next1=480n
+.param t_flip=510n
+.param t_test2=525.2n
+.param t_back2=950n
+.param t_next2=980n
 
-* 40 mV of output offset at tt, as a load-current imbalance
-.param iinj=24.7u
+* load-current imbalance of each sign, sized to 40 mV of output offset at this
+* corner by benches/search.py
+.param iinj_pos=0 iinj_neg=0
 
 * supplies and references
 Vvdd vdd 0 {vdd}
@@ -42,12 +44,12 @@ Crfp rfpb rfp 5p
 Rrfn rfnb 0 50
 Crfn rfnb rfn 5p
 
-* load-current imbalance, positive then negative
-Iinjp vdd outp pwl(0 {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
-Iinjn outn 0 pwl(0 {iinj/2} {t_flip-100p} {iinj/2} {t_flip+100p} {-iinj/2})
+* load-current imbalance, positive then negative, flipped once the code above is measured
+Iinjp vdd outp pwl(0 {iinj_pos/2} {t_flip} {iinj_pos/2} {t_flip+200p} {-iinj_neg/2})
+Iinjn outn 0 pwl(0 {iinj_pos/2} {t_flip} {iinj_pos/2} {t_flip+200p} {-iinj_neg/2})
 
 * search clock, test enable and the tester's next-code request
-Vclk clksrc 0 pulse(0 {vdd} 49.95n 100p 100p 24.9n 50n)
+Vclk clksrc 0 pulse({vdd} 0 24.95n 100p 100p 24.9n 50n)
 Rclk clksrc clk 50
 Vten tensrc 0 pwl(0 0 {t_test1-50p} 0 {t_test1+50p} {vdd} {t_back1-50p} {vdd} {t_back1+50p} 0
 + {t_test2-50p} 0 {t_test2+50p} {vdd} {t_back2-50p} {vdd} {t_back2+50p} 0)
@@ -65,7 +67,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 save v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5p 1151n 0 10p
+tran 20p 1011n 0 20p
 write search.raw v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

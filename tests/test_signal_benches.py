@@ -90,17 +90,68 @@ def two_pole(freq, dc, first, second):
     return dc / ((1 + s / first) * (1 + s / second))
 
 
+def write_cmfb_op(path, undriven=1.13, switched=1.12, differential=0.004):
+    plot = {"v(cmcx1)": np.array([1.4])}
+    for state, mode in zip(bench_cmfb.STATES, (undriven, switched)):
+        plot[f"v(outp{state})"] = np.array([mode + differential / 2])
+        plot[f"v(outn{state})"] = np.array([mode - differential / 2])
+    write_raw(path, [plot])
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_cmfb_takes_the_smaller_margin(tmp_path, order):
     freq = np.logspace(3, 10, 600)
     # unity near 20 MHz in both, second pole at 40 MHz and 200 MHz
     loops = [two_pole(freq, 100.0, 2e5, 4e7), two_pole(freq, 100.0, 2e5, 2e8)]
     loops = [loops[index] for index in order]
+    write_cmfb_op(tmp_path / "cmfb_op.raw")
     write_raw(tmp_path / "cmfb.raw", list(probe_runs(loops, freq)))
     figures = bench_cmfb.figures(str(tmp_path))
     margins = [180 + np.degrees(np.angle(loop[np.argmin(np.abs(np.abs(loop) - 1))])) for loop in loops]
     assert figures["pm_deg"] == pytest.approx(min(margins), abs=1.0)
     assert 50 < figures["pm_deg"] < 70
+
+
+@pytest.mark.parametrize("undriven, switched, farthest", [
+    (1.13, 1.09, 1.09), (1.09, 1.13, 1.09),
+    (1.21, 1.12, 1.21), (1.12, 1.21, 1.21),
+])
+def test_cmfb_common_mode_farthest_from_reference(tmp_path, undriven, switched, farthest):
+    freq = np.logspace(3, 10, 600)
+    loop = two_pole(freq, 100.0, 2e5, 4e7)
+    write_cmfb_op(tmp_path / "cmfb_op.raw", undriven, switched)
+    write_raw(tmp_path / "cmfb.raw", list(probe_runs([loop, loop], freq)))
+    figures = bench_cmfb.figures(str(tmp_path))
+    assert figures["outcm_v"] == pytest.approx(farthest, abs=1e-9)
+    assert figures["outcm_undriven_v"] == pytest.approx(undriven, abs=1e-9)
+    assert figures["outcm_switched_v"] == pytest.approx(switched, abs=1e-9)
+
+
+def test_cmfb_positive_loop_prints_the_operating_point_alone(tmp_path, capsys):
+    freq = np.logspace(3, 10, 600)
+    loop = two_pole(freq, -12.0, 2e5, 4e7)
+    write_cmfb_op(tmp_path / "cmfb_op.raw", 0.19, 0.192)
+    write_raw(tmp_path / "cmfb.raw", list(probe_runs([loop, loop], freq)))
+    figures = bench_cmfb.figures(str(tmp_path))
+    assert "pm_deg" not in figures and "unity_mhz" not in figures
+    assert figures["outcm_v"] == pytest.approx(0.19, abs=1e-9)
+    assert "no phase margin" in capsys.readouterr().err
+
+
+def test_cmfb_missing_loop_gain_fails(tmp_path):
+    write_cmfb_op(tmp_path / "cmfb_op.raw")
+    with pytest.raises(RawFileError):
+        bench_cmfb.figures(str(tmp_path))
+
+
+def test_cmfb_operating_point_of_a_sweep_fails(tmp_path):
+    sweep = {"v(cmcx1)": np.array([1.4, 1.4])}
+    for state in bench_cmfb.STATES:
+        sweep[f"v(outp{state})"] = np.array([1.1, 1.2])
+        sweep[f"v(outn{state})"] = np.array([1.1, 1.2])
+    write_raw(tmp_path / "cmfb_op.raw", [sweep])
+    with pytest.raises(ValueError, match="not one"):
+        bench_cmfb.figures(str(tmp_path))
 
 
 def test_supply_mean(tmp_path):

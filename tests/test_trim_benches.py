@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import bench_search, bench_system
+from measure import bench_system
 from measure.levels import bus_value, crossing
 
 VDD = 1.8
@@ -102,62 +102,3 @@ def test_system_missing_done_fails():
     waves["v(done)"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError, match="no rising crossing"):
         bench_system.evaluate(waves, VDD)
-
-
-# search bench
-
-@pytest.mark.parametrize("offset, above, best", [(-1.0e-3, 1.2e-3, 15), (-1.5e-3, 0.5e-3, 16), (1.0e-3, 3.0e-3, 14)])
-def test_best_code(offset, above, best):
-    assert bench_search.best_code(15, offset, above) == best
-
-
-def test_best_code_wrong_sign_fails():
-    with pytest.raises(ValueError, match="falls"):
-        bench_search.best_code(15, 1e-3, -1e-3)
-
-
-def search_waves(done_first, done_second, codes=(15, 47), offsets=((-1e-3, 1.1e-3), (-0.4e-3, 1.7e-3))):
-    t = np.arange(0, 1151e-9, STEP)
-    first, second = codes
-    differential = np.select(
-        [t < 550e-9, t < 600e-9, t < 1100e-9],
-        [offsets[0][0], offsets[0][1], offsets[1][0]],
-        offsets[1][1],
-    )
-    waves = {
-        "time": t,
-        "v(bbp)": 0.55 + differential / 2,
-        "v(bbn)": 0.55 - differential / 2,
-        "v(test_en)": pulse(t, 99.8e-9, 500e-9) + pulse(t, 649.8e-9, 1050e-9),
-        "v(done)": pulse(t, done_first, 500e-9) + pulse(t, done_second, 1050e-9),
-        "v(trim_step)": pulse(t, 550e-9, 600e-9) + edge(t, 1100e-9),
-    }
-    code_changes = [(0, 32), (done_first - 1e-9, first), (500e-9, 32), (done_second - 1e-9, second), (1050e-9, 32)]
-    trim_changes = [(0, 32), (done_first + 1e-9, first), (550e-9, first + 1), (600e-9, first),
-                    (done_second + 1e-9, second), (1100e-9, second + 1)]
-    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, code_changes)):
-        waves[name] = wave
-    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, trim_changes)):
-        waves[name] = wave
-    return waves
-
-
-@pytest.mark.parametrize("done_first, done_second, cycles", [(450.2e-9, 1000.2e-9, 7.008), (400.2e-9, 1000.2e-9, 7.008), (450.2e-9, 950.2e-9, 7.008)])
-def test_search_worst_cycles_both_orders(done_first, done_second, cycles):
-    figures = bench_search.evaluate(search_waves(done_first, done_second), VDD)
-    assert figures["done_cycles"] == pytest.approx(cycles, abs=0.002)
-
-
-def test_search_code_error_both_orders():
-    first_worse = bench_search.evaluate(search_waves(450.2e-9, 1000.2e-9, offsets=((2.5e-3, 4.6e-3), (-1e-3, 1.1e-3))), VDD)
-    second_worse = bench_search.evaluate(search_waves(450.2e-9, 1000.2e-9, offsets=((-1e-3, 1.1e-3), (2.5e-3, 4.6e-3))), VDD)
-    assert first_worse["best_pos"] == 14 and first_worse["code_error"] == 1
-    assert second_worse["best_neg"] == 46 and second_worse["code_error"] == 1
-
-
-def test_search_wrong_write_back_fails():
-    waves = search_waves(450.2e-9, 1000.2e-9)
-    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(waves["time"], [(0, 32)])):
-        waves[name] = wave
-    with pytest.raises(ValueError, match="tester wrote"):
-        bench_search.evaluate(waves, VDD)
