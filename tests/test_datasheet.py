@@ -389,3 +389,15 @@ def test_report_fixture_is_json():
     for name in datasheet.CONFIGS:
         json.loads((RUN / "results" / name / "report.json").read_text())
     assert math.isfinite(datasheet.available_dbm(8.94e-3))
+
+
+# the project's own rows
+
+@pytest.mark.parametrize("config", datasheet.CONFIGS)
+def test_every_project_row_is_placed(config):
+    rows = datasheet.load_config(datasheet.ROOT / "signoff" / f"{config}.toml")["rows"]
+    placed = [name for _, names in datasheet.SECTIONS for name in names]
+    assert rows
+    for spec in rows:
+        assert placed.count(spec["name"]) == 1, spec["name"]
+        assert spec["name"] in datasheet.PARAMETERS, spec["name"]
