@@ -144,6 +144,14 @@ def test_cmfb_missing_loop_gain_fails(tmp_path):
         bench_cmfb.figures(str(tmp_path))
 
 
+def test_cmfb_missing_operating_point_fails(tmp_path):
+    freq = np.logspace(3, 10, 600)
+    loop = two_pole(freq, 100.0, 2e5, 4e7)
+    write_raw(tmp_path / "cmfb.raw", list(probe_runs([loop, loop], freq)))
+    with pytest.raises(RawFileError):
+        bench_cmfb.figures(str(tmp_path))
+
+
 def test_cmfb_operating_point_of_a_sweep_fails(tmp_path):
     sweep = {"v(cmcx1)": np.array([1.4, 1.4])}
     for state in bench_cmfb.STATES:
