@@ -47,7 +47,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .control
 save v(outp) v(outn) v(bbp) v(bbn) i(vvdd)
-tran 5p 1000n 0 10p uic
+tran 5p 1000n 0 20p uic
 write startup.raw v(outp) v(outn) v(bbp) v(bbn) i(vvdd)
 .endc
 .end

@@ -43,7 +43,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 * The LO drive comes from its own sources, so i(vvdd) holds the IP and the reference alone.
 .save i(vvdd)
 .control
-tran 10p 150n 0 10p
+tran 20p 100n 0 20p
 write supply.raw
 .endc
 .end
