@@ -420,3 +420,79 @@ the cmfb_inputs_swapped fault no longer applied. `.ci/run` on a clean clone of c
 9fd952d failed there (faults: "1 out of 1 hunk FAILED"), while every row was met. The
 patch was remade against the new cell, and tests/test_fault_patches.py now tries each
 fault patch on a copy of the files it edits, so a stale patch shows in pytest.
+
+## The search bench injected 40 mV only at tt
+
+The search bench used one load-current imbalance, 24.7 uA, at every corner. The offset
+that a current makes follows the load resistance and the buffer's gain, so the same
+current made +34.6/-32.7 mV at ff_cold and +45.1/-42.9 mV at ss_hot (read back from the
+codes and steps of the CI run). The bench is now a command bench, benches/search.py. At
+each corner it first runs code 32 in normal mode from the operating point, 40 ns on a
+20 ps step, with no current and with 24.7 uA of each sign. The mean over the last 24 LO
+periods gives the offset, and the trial current is scaled to 40 mV for each sign. The
+sized currents are run again the same way, and the distance of the two offsets from
++40 and -40 mV is printed (row search_injection, at most 0.5 mV). Then benches/search.sp
+runs both searches with the sized currents in its own ngspice process, because d_cosim
+allows one transient.
+
+The search deck now starts with CLK high, so the first falling edge comes at 25 ns, and
+every slot is shorter (1011 ns against 1151 ns in all). The step is 20 ps against 5/10 ps.
+The offsets at the written-back code and the code above are the means over the last 12
+LO periods of their 30 ns slots. Runs of `signoff sim signoff/lugmix.toml search`, CPU
+time of the whole command (user and system, extraction included):
+
+| Run | Current (uA) | Injected (mV) | Cycles | Code +40 / best | Code -40 / best | Residual at the code, + / - (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt, bench before the change (commit a63a460), 10 ps | 24.7 | not printed | 7.5014 | 13 / 13 | 50 / 50 | not printed | 1027 |
+| tt, sized, 20 ps | 25.417 | +40.000 / -40.000 | 7.5015 | 13 / 13 | 51 / 51 | +0.285 / +0.561 | 613 |
+| ff_cold, sized, 20 ps | 29.332 | +39.999 / -39.999 | 7.5014 | 11 / 11 | 53 / 53 | -0.083 / +0.728 | 616 |
+
+The step at the code is 2.11 mV at tt and 1.92 mV at ff_cold. The old current made
+about 38.9 mV at tt (24.7/25.417 of 40 mV, since the offset is linear in the current
+to within 1 uV here), about half a step less, so the -40 mV search ending one code
+higher is expected. Both searches land on the best code in every run.
+
+## CMFB fault caught on the cmfb bench
+
+The cmfb_inputs_swapped fault was caught only by startup_outcm, so CI ran the 1000 ns
+start-up transient at every corner for it. The cmfb bench now also writes its operating
+point, and bench_cmfb prints the output common mode of both LO states (row cmfb_outcm,
+the same 1.05 to 1.25 V window as startup_outcm). With the inputs swapped the loop turns
+positive, the operating point latches the outputs to a rail, and the loop has no phase
+margin to print, so the bench prints the common mode alone. Runs of `signoff sim
+signoff/lugmix.toml cmfb` on 23 December 2026, with the cells of commit a63a460, and the
+fault patch applied to a copy of the clone:
+
+| Corner | outcm_v clean, undriven / switched (V) | cmfb_pm clean (deg) | outcm_v with the fault (V) | CPU clean / fault (s) |
+|---|---|---|---|---|
+| tt | 1.129 / 1.120 | 69.7 | 0.190 | 14.4 / 15.9 |
+| ss_cold | 1.133 / 1.124 | 86.9 | 0.179 | 13.6 / 13.6 |
+| ss_hot | 1.101 / 1.086 | 79.4 | 0.219 | 16.0 / 12.6 |
+| ff_cold | 1.121 / 1.113 | 66.8 | 1.822 | 17.6 / 14.0 |
+
+The fault now costs about a minute of CPU time at four corners against four start-up
+runs (388 s each at tt on a 20 ps step).
+
+## Start-up and supply benches on a 20 ps step
+
+Both benches print levels, so we tried a 20 ps maximum step against the 10 ps one at tt
+(`signoff sim signoff/lugmix.toml startup` and `supply` on 23 December 2026, cells of
+commit a63a460, CPU time of the whole run).
+
+| Figure | 10 ps | 20 ps | Limit |
+|---|---|---|---|
+| startup_time_ns | 373.9 | 375.1 | 680 |
+| startup_drift_mv | 0.059 | 0.062 | 1 |
+| outcm_v | 1.1237 | 1.1234 | 1.05 to 1.25 |
+| bbcm_v | 0.4711 | 0.4708 | 0.3 to 0.55 |
+| idd_ma (start-up) | 2.7164 | 2.7167 | |
+| CPU, start-up (s) | 750 | 388 | |
+| supply idd_ma, 150 ns | 2.7166 | 2.7168 | 3.5 |
+| CPU, supply 150 ns (s) | 144 | 62 | |
+
+The start-up run keeps its 1000 ns. Its output common mode still creeps from 1.130 V at
+300 ns to 1.1234 V at 1000 ns, so a run cut to 800 ns would move startup_drift from 0.06
+to about 0.28 mV and the settling time by some 35 ns. The supply current, averaged over
+12 LO periods, is within 3 uA of its final value 20 ns after the operating point, so the
+supply run now stops at 100 ns and its 196-period mean starts at 20 ns. That reads
+2.7177 mA for 41 s of CPU time.
