@@ -444,13 +444,16 @@ time of the whole command (user and system, extraction included):
 | Run | Current (uA) | Injected (mV) | Cycles | Code +40 / best | Code -40 / best | Residual at the code, + / - (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|
 | tt, bench before the change (commit a63a460), 10 ps | 24.7 | not printed | 7.5014 | 13 / 13 | 50 / 50 | not printed | 1027 |
+| tt, sized, new timeline on 10 ps | 25.417 | +40.000 / -40.000 | 7.5013 | 13 / 13 | 51 / 51 | +0.275 / +0.551 | 864 |
 | tt, sized, 20 ps | 25.417 | +40.000 / -40.000 | 7.5015 | 13 / 13 | 51 / 51 | +0.285 / +0.561 | 613 |
 | ff_cold, sized, 20 ps | 29.332 | +39.999 / -39.999 | 7.5014 | 11 / 11 | 53 / 53 | -0.083 / +0.728 | 616 |
 
 The step at the code is 2.11 mV at tt and 1.92 mV at ff_cold. The old current made
 about 38.9 mV at tt (24.7/25.417 of 40 mV, since the offset is linear in the current
 to within 1 uV here), about half a step less, so the -40 mV search ending one code
-higher is expected. Both searches land on the best code in every run.
+higher is expected. Both searches land on the best code in every run. Against the same
+deck on a 10 ps step, the 20 ps step moves the cycles by 0.0002 and the residuals by
+0.01 mV, with the same codes, so the search bench keeps 20 ps.
 
 ## CMFB fault caught on the cmfb bench
 
