@@ -10,18 +10,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.trim import (  # noqa: E402
+from measure.ngspice import print_figures, simulate  # noqa: E402
+from measure.offset import mean_over_periods  # noqa: E402
+from measure.raw import read_raw  # noqa: E402
+from measure.search_step import (  # noqa: E402
     CLK_FALL,
     CLK_RISE,
     STEP_STOP,
-    print_figures,
     settled_input,
     settling_error,
-    simulate,
     surroundings,
 )
-from measure.offset import mean_over_periods  # noqa: E402
-from measure.raw import read_raw  # noqa: E402
 from measure.signals import LO_PERIOD  # noqa: E402
 
 # Every run sits at code 32 in test mode with a load-current imbalance injected at OUTP

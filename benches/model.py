@@ -12,9 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.trim import print_figures, simulate  # noqa: E402
 from measure import model  # noqa: E402
 from measure.bench_gain import conversion_gain  # noqa: E402
+from measure.ngspice import print_figures, simulate  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.signals import IF_HZ, LO_HZ, RF_HZ  # noqa: E402
 from measure.tone import tone_fit  # noqa: E402

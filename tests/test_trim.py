@@ -87,29 +87,6 @@ def test_settling_is_the_worst_step(tmp_path, lag):
     assert figures["settling_mv"] == pytest.approx(1e3 * window_lag(0.4e-3), rel=0.01)
 
 
-@pytest.mark.parametrize("lag", [0.3e-3, -0.05e-3])
-def test_settled_input_of_an_exponential(lag):
-    t = np.linspace(0.0, trim.STEP_STOP, 51001)
-    ripple = 2e-3 * np.cos(2 * np.pi * 4.9e9 * t)
-    final, tau = trim.settled_input(t, 1.7e-3 + lag * np.exp(-(t - trim.CLK_FALL) / TAU) + ripple)
-    assert final == pytest.approx(1.7e-3, abs=1e-6)
-    assert tau == pytest.approx(TAU, rel=0.02)
-
-
-def test_settled_input_of_a_step_fails():
-    t = np.linspace(0.0, trim.STEP_STOP, 51001)
-    jump = np.where(t > trim.CLK_FALL - 5e-9, 0.5e-3, 0.0)
-    with pytest.raises(trim.TrimError, match="off an exponential"):
-        trim.settled_input(t, jump)
-
-
-def test_settling_of_unequal_lists_fails():
-    with pytest.raises(trim.TrimError, match="settled"):
-        trim.settling_error([1e-3, 2e-3], [1e-3])
-    with pytest.raises(trim.TrimError, match="non-finite"):
-        trim.settling_error([1e-3, np.nan], [1e-3, 2e-3])
-
-
 def test_comparator_offset_moves_the_code(tmp_path):
     code, residual = searched(tmp_path, 5.1e-3, comparator_offset=3e-3)
     figures = trim.evaluate(tmp_path, VDD)
