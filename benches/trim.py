@@ -18,6 +18,7 @@ from measure.search_step import (  # noqa: E402
     CLK_RISE,
     SETTLED_PERIODS,
     STEP_STOP,
+    clock_timing,
     settled_input,
     settling_error,
     surroundings,
@@ -25,51 +26,62 @@ from measure.search_step import (  # noqa: E402
 from measure.signals import LO_PERIOD  # noqa: E402
 
 BITS = 6
+MAX_STEP = 10e-12
 
-# every transient starts from its own operating point
-STOP = 40e-9
+# Every transient starts from its own operating point, and the LO's start moves the
+# output by up to about 30 mV at ss_cold. 36 ns leaves the offset, a mean over 24 LO
+# periods, within about 0.01 mV of its final value.
+STOP = 36e-9
 NORMAL_PERIODS = 24
 
-SAVED = "v(bbp) v(bbn) v(dec) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(x1.xcomp.op) v(x1.xcomp.on)"
+SAVED = (
+    "v(bbp) v(bbn) v(dec) v(clk) v(test_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)"
+    " v(x1.xcomp.op) v(x1.xcomp.on)"
+)
 
 
 class TrimError(RuntimeError):
     pass
 
 
+def transient(stop):
+    return f"tran 10p {stop * 1e9:.4g}n 0 {MAX_STEP * 1e12:.4g}p"
+
+
 def control(vdd):
     """ngspice control block: untrimmed offset, six search steps, residual."""
     half = vdd / 2
-    lines = [".control", f"save {SAVED}"]
 
+    # The code, TEST_EN and CLK change by alter on their sources. alterparam would need
+    # a reset, which parses the whole deck again for about 1.3 s a run, and each tran
+    # still takes its own operating point.
+    lines = [".control", f"save {SAVED}"]
     lines += [
         "* offset before trim, code 32 in normal mode",
-        "tran 10p 40n 0 10p",
+        transient(STOP),
         f"write untrimmed.raw {SAVED}",
         "",
         "* search, MSB first",
-        "alterparam ten=1",
-        f"alterparam clkamp={vdd}",
+        f"alter vten dc = {vdd}",
+        f"alter vclk pulse = [ {vdd} 0 {clock_timing(CLK_FALL, CLK_RISE)} ]",
     ]
     for step in range(BITS):
         bit = BITS - 1 - step
         lines += [
-            f"alterparam b{bit}=1",
-            "reset",
-            f"tran 10p {STEP_STOP * 1e9:.4g}n 0 10p",
+            f"alter vd{bit} dc = {vdd}",
+            transient(STEP_STOP),
             f"write step{step + 1}.raw {SAVED}",
             f"meas tran decision{step + 1} find v(dec) at={CLK_RISE:.4g}",
             f"if decision{step + 1} > {half}",
-            f"  alterparam b{bit}=0",
+            f"  alter vd{bit} dc = 0",
             "end",
         ]
     lines += [
         "",
         "* residual at the final code in normal mode",
-        "alterparam ten=0",
-        "alterparam clkamp=0",
-        "reset",
-        "tran 10p 40n 0 10p",
+        "alter vten dc = 0",
+        f"alter vclk pulse = [ 0 0 {clock_timing(CLK_FALL, CLK_RISE)} ]",
+        transient(STOP),
         f"write residual.raw {SAVED}",
         "quit",
         ".endc",
@@ -103,6 +115,16 @@ def applied_code(waves, at, vdd):
     return sum(int(level(waves, f"v(d{bit})", at, vdd)) << bit for bit in range(BITS))
 
 
+def check_mode(waves, test, vdd, name):
+    """TEST_EN, and CLK high before its fall, must match the run's mode."""
+    if level(waves, "v(test_en)", CLK_FALL, vdd) != test:
+        raise TrimError(f"{name} ran with TEST_EN {'low' if test else 'high'}")
+    if level(waves, "v(clk)", CLK_FALL / 2, vdd) != test:
+        raise TrimError(f"{name} ran with CLK {'held low' if test else 'running'}")
+    if test and level(waves, "v(clk)", (CLK_FALL + CLK_RISE) / 2, vdd):
+        raise TrimError(f"{name} ran with CLK high through its low phase")
+
+
 def differential(waves):
     return waves["v(bbp)"] - waves["v(bbn)"]
 
@@ -124,6 +146,7 @@ def decision_time(waves, vdd):
 def evaluate(run_dir, vdd):
     """Read every run, replay the search from the recorded decisions, return the figures."""
     untrimmed = read_raw(run_dir / "untrimmed.raw")
+    check_mode(untrimmed, False, vdd, "the untrimmed run")
     if applied_code(untrimmed, STOP, vdd) != 32:
         raise TrimError("the untrimmed run was not at code 32")
 
@@ -135,6 +158,7 @@ def evaluate(run_dir, vdd):
     for step in range(BITS):
         bit = BITS - 1 - step
         waves = read_raw(run_dir / f"step{step + 1}.raw")
+        check_mode(waves, True, vdd, f"step {step + 1}")
         trial = code | (1 << bit)
         ran = applied_code(waves, CLK_FALL, vdd)
         if ran != trial:
@@ -149,6 +173,7 @@ def evaluate(run_dir, vdd):
         settled.append(settled_input(waves["time"], differential(waves))[0])
 
     residual = read_raw(run_dir / "residual.raw")
+    check_mode(residual, False, vdd, "the residual run")
     final_code = applied_code(residual, STOP, vdd)
     if final_code != code:
         raise TrimError(f"the residual ran code {final_code}, the recorded decisions give {code}")

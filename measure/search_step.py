@@ -12,9 +12,10 @@ from measure.signals import LO_PERIOD
 # the differential output moves to its running value with a time constant of 3.5 to
 # 4.5 ns. At 14 ns up to about 1 mV of that move was still to come. The low phase is
 # 20 ns, 5 ns shorter than on the chip, which only tightens the decision.
-STEP_STOP = 51e-9
+# The run ends just after DEC has been read at the CLK rise.
 CLK_FALL = 30e-9
 CLK_RISE = 50e-9
+STEP_STOP = CLK_RISE + 0.2e-9
 SETTLED_PERIODS = 8
 
 # The settled input is the final value of an exponential fitted to the input's

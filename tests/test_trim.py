@@ -18,10 +18,11 @@ def window_lag(lag):
     return lag * TAU / width * (np.exp(width / TAU) - 1)
 
 
-def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.STOP):
+def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.STOP, test_en=False, clock=False):
     """One run at a code, with LO ripple on the output and the comparator's nodes.
 
     With lag the output is still settling, lag away from offset at the CLK fall.
+    test_en and clock give the mode, which a search step has and the normal runs have not.
     """
     t = np.linspace(0.0, stop, int(round(stop / 1e-12)) + 1)
     ripple = 2e-3 * np.cos(2 * np.pi * 4.9e9 * t)
@@ -32,7 +33,9 @@ def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.S
     for bit in range(trim.BITS):
         vectors[f"v(d{bit})"] = np.full_like(t, VDD if code >> bit & 1 else 0.0)
     vectors["v(dec)"] = np.full_like(t, VDD if dec else 0.0)
-    vectors["v(clk)"] = np.zeros_like(t)
+    low_phase = (t > trim.CLK_FALL) & (t < trim.CLK_RISE)
+    vectors["v(clk)"] = np.where(low_phase, 0.0, VDD) if clock else np.zeros_like(t)
+    vectors["v(test_en)"] = np.full_like(t, VDD if test_en else 0.0)
     high = np.zeros_like(t)
     if decide_at is not None:
         high = np.where(t > trim.CLK_FALL + decide_at, VDD, 0.0)
@@ -58,7 +61,7 @@ def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
         dec = output(trial) > comparator_offset
         run_file(
             folder / f"step{step + 1}.raw", trial, output(trial), dec,
-            decide_at=3e-9, lag=lag.get(step + 1), stop=trim.STEP_STOP,
+            decide_at=3e-9, lag=lag.get(step + 1), stop=trim.STEP_STOP, test_en=True, clock=True,
         )
         if not dec:
             code = trial
@@ -117,3 +120,29 @@ def test_decision_between_levels_fails(tmp_path):
     write_raw(path, waves)
     with pytest.raises(trim.TrimError, match="not a logic level"):
         trim.evaluate(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("test_en, clock, match", [(False, True, "TEST_EN low"), (True, False, "CLK held low")])
+def test_step_outside_test_mode_fails(tmp_path, test_en, clock, match):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step3.raw"
+    waves = read_raw(path)
+    run_file(path, applied(waves), 0.0, stop=trim.STEP_STOP, test_en=test_en, clock=clock)
+    with pytest.raises(trim.TrimError, match=f"step 3 ran with {match}"):
+        trim.evaluate(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("name, test_en, clock, match", [
+    ("untrimmed", True, True, "the untrimmed run ran with TEST_EN high"),
+    ("residual", False, True, "the residual run ran with CLK running"),
+])
+def test_normal_run_in_test_mode_fails(tmp_path, name, test_en, clock, match):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / f"{name}.raw"
+    run_file(path, applied(read_raw(path)), 0.0, test_en=test_en, clock=clock)
+    with pytest.raises(trim.TrimError, match=match):
+        trim.evaluate(tmp_path, VDD)
+
+
+def applied(waves):
+    return trim.applied_code(waves, trim.CLK_FALL, VDD)
