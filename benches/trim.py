@@ -26,7 +26,10 @@ from measure.search_step import (  # noqa: E402
 from measure.signals import LO_PERIOD  # noqa: E402
 
 BITS = 6
-MAX_STEP = 10e-12
+
+# Every figure is a level averaged over LO periods, and at ss_cold a 20 ps step moved
+# them by at most 0.013 mV from a 10 ps one, with the same decisions, at 56 % of the CPU.
+MAX_STEP = 20e-12
 
 # Every transient starts from its own operating point, and the LO's start moves the
 # output by up to about 30 mV at ss_cold. 36 ns leaves the offset, a mean over 24 LO
@@ -45,7 +48,7 @@ class TrimError(RuntimeError):
 
 
 def transient(stop):
-    return f"tran 10p {stop * 1e9:.4g}n 0 {MAX_STEP * 1e12:.4g}p"
+    return f"tran {MAX_STEP * 1e12:.4g}p {stop * 1e9:.4g}n 0 {MAX_STEP * 1e12:.4g}p"
 
 
 def control(vdd):

@@ -420,3 +420,24 @@ the cmfb_inputs_swapped fault no longer applied. `.ci/run` on a clean clone of c
 9fd952d failed there (faults: "1 out of 1 hunk FAILED"), while every row was met. The
 patch was remade against the new cell, and tests/test_fault_patches.py now tries each
 fault patch on a copy of the files it edits, so a stale patch shows in pytest.
+
+## Trim bench at a 20 ps step
+
+The trim bench used a 10 ps maximum step. Its figures are levels averaged over whole LO
+periods, so we ran the nominal sample at ss_cold at 10 ps and at 20 ps
+(`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 0`, with the print step
+equal to the maximum step). The 10 ps deck is the one of commit f6a32d6. Both runs took
+DEC low in step 1 and high in steps 2 to 6, and ended on code 32.
+
+| Figure | 10 ps | 20 ps | Limit |
+|---|---|---|---|
+| untrimmed_mv | 0.473191 | 0.486597 | reported |
+| residual_mv | 0.473191 | 0.486597 | at most 6 |
+| search_step_mv | 2.23488 | 2.23504 | |
+| settling_mv | 0.00737953 | 0.00723862 | at most 0.1 |
+| decision_ns | 5.455 | 5.446 | |
+| CPU, user + system (s) | 309.5 | 172.8 | |
+
+The largest shift is 0.013 mV on the offsets, 0.2 % of the residual's limit, so the bench
+now runs at 20 ps. The CPU times are from a machine about 2.2 times slower than the one
+that runs CI, with other simulations sharing it.
