@@ -5,12 +5,15 @@
 * timing
 * The common modes take 600 to 700 ns to charge the bench's blocking caps
 * from 0 V, so the search starts at 750 ns. CLK rises at 700 ns and every
-* 50 ns after. TEST_EN is asserted 0.2 ns ahead of the 750 ns edge, the
-* worst phase for the synchroniser.
+* 50 ns after. TEST_EN is asserted 0.2 ns ahead of the 750 ns rising edge,
+* and DONE rises at 1100.3 ns.
+* TEST_EN falls 10 ns after DONE. The offset is averaged over the 100 LO
+* periods before the tone, from 19 ns after that fall, and the gain over one
+* IF period from 25 ns after the tone starts.
 .param tramp=20n
 .param t_test=749.8n
-.param t_back=1150n
-.param t_tone=1210n
+.param t_back=1110n
+.param t_tone=1170n
 
 * +25 mV of output offset at tt, as a load-current imbalance
 .param iinj=15.5u
@@ -62,7 +65,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 save v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 5p 1451n 0 10p uic
+tran 5p 1396n 0 10p uic
 write system.raw v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -13,8 +13,8 @@ from measure.signals import CLOCK_PERIOD, CODE_BITS, LO_PERIOD, TRIM_BITS
 OFFSET_PERIODS = 100
 
 # bench timing, as in benches/system.sp
-T_TONE = 1210e-9
-GAIN_START = 1250e-9
+T_TONE = 1170e-9
+GAIN_START = 1195e-9
 
 
 def figures(run_dir):

@@ -1,10 +1,14 @@
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
 
 from measure import bench_search, bench_system
+from measure.bench_gain import IF_PERIODS, RF_PERIODS
 from measure.levels import bus_value, crossing
+from measure.signals import IF_HZ, LO_PERIOD, RF_HZ
 
 VDD = 1.8
 STEP = 10e-12
@@ -53,22 +57,50 @@ def test_bus_order_and_levels():
 
 # system bench
 
+SYSTEM_DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "system.sp"
+UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def seconds(text):
+    return float(text[:-1]) * UNITS[text[-1]]
+
+
+def system_timing():
+    """TEST_EN edges, tone start and stop time as the system deck sets them."""
+    deck = SYSTEM_DECK.read_text()
+    timing = {name: seconds(value) for name, value in re.findall(r"^\.param (t_\w+)=(\S+)$", deck, re.M)}
+    timing["stop"] = seconds(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
+    return timing
+
+
+def test_system_deck_timing_matches_measurement():
+    timing = system_timing()
+    assert timing["t_tone"] == pytest.approx(bench_system.T_TONE, abs=1e-12)
+    offset_start = bench_system.T_TONE - bench_system.OFFSET_PERIODS * LO_PERIOD
+    assert offset_start - timing["t_back"] > 19e-9 - 1e-12
+    assert bench_system.GAIN_START - timing["t_tone"] > 25e-9 - 1e-12
+    assert bench_system.GAIN_START + RF_PERIODS / RF_HZ <= timing["stop"]
+    assert bench_system.GAIN_START + IF_PERIODS / IF_HZ <= timing["stop"]
+
+
 def system_waves(offset_after, trim_code=21, code=21):
-    t = np.arange(0, 1451e-9, STEP)
-    tone = t >= 1210e-9
+    timing = system_timing()
+    t_test, t_back, t_tone = timing["t_test"], timing["t_back"], timing["t_tone"]
+    t = np.arange(0, timing["stop"], STEP)
+    tone = t >= t_tone
     rf = np.where(tone, 8.94e-3 * np.sin(2 * np.pi * 2.455e9 * t), 0.0)
     baseband = np.where(tone, 22.5e-3 * np.sin(2 * np.pi * 5e6 * t), 0.0)
-    differential = np.where(t < 1150e-9, 20e-3, offset_after) + baseband
+    differential = np.where(t < t_back, 20e-3, offset_after) + baseband
     waves = {
         "time": t,
         "v(bbp)": 0.55 + differential / 2,
         "v(bbn)": 0.55 - differential / 2,
         "v(rfp)": 0.8 + rf / 2,
         "v(rfn)": 0.8 - rf / 2,
-        "v(test_en)": pulse(t, 749.8e-9, 1150e-9),
-        "v(done)": pulse(t, 1100.2e-9, 1150e-9),
+        "v(test_en)": pulse(t, t_test, t_back),
+        "v(done)": pulse(t, 1100.2e-9, t_back),
     }
-    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100e-9, code), (1150e-9, 32)])):
+    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100e-9, code), (t_back, 32)])):
         waves[name] = wave
     for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100.5e-9, trim_code)])):
         waves[name] = wave

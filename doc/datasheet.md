@@ -202,7 +202,7 @@ when TEST_EN is low, and the correction is then (2·TRIM - 64) units.
 | Search start | the first rising edge after that falling edge | RTL |
 | DONE rise | on the sixth rising edge after the search starts, 6.5 to 7.5 CLK periods after TEST_EN depending on its phase. The limit is 8 periods (row search_cycles) | RTL, search bench |
 | CODE valid | from the DONE rise until TEST_EN falls. During the search CODE shows the trial codes | RTL |
-| TRIM set-up | TRIM must hold the latched code before TEST_EN falls. The system testbench drives TRIM from the DONE rise and drops TEST_EN one CLK period later | system bench |
+| TRIM set-up | TRIM must hold the latched code before TEST_EN falls. The system testbench drives TRIM from the DONE rise and drops TEST_EN 10 ns later, while CLK is still high | system bench |
 | TEST_EN fall | resets the search asynchronously: DONE falls and CODE returns to 100000. D follows TRIM without a clock | RTL |
 | Output valid | the system testbench averages the offset after write-back (row writeback_offset) from 19 ns to 60 ns after TEST_EN falls | system bench |
 
