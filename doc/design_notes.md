@@ -441,3 +441,41 @@ DEC low in step 1 and high in steps 2 to 6, and ended on code 32.
 The largest shift is 0.013 mV on the offsets, 0.2 % of the residual's limit, so the bench
 now runs at 20 ps. The CPU times are from a machine about 2.2 times slower than the one
 that runs CI, with other simulations sharing it.
+
+## Idle time in the system bench
+
+The system bench keeps its 10 ps maximum step, because its main figure is an RF gain, so
+its cost follows the simulated time. The waveforms of a run at tt
+(`signoff sim signoff/lugmix.toml system --corner tt` on commit 74fd980) showed two idle
+stretches after the search. DONE rose at 1100.3 ns and TRIM held code 20 from 1100.3 ns,
+but TEST_EN fell only at 1150 ns. After the tone started at 1210 ns, a gain fitted from
+1230 ns was within 0.0003 dB of the one from 1250 ns, and one from 1225 ns within
+0.0012 dB. The write-back itself had settled to 0.002 mV by 20 ns after the TEST_EN
+fall, so the 19 ns before the offset mean stay.
+
+TEST_EN now falls at 1110 ns, while CLK is still high, rather than on the 1150 ns CLK
+rise. The offset is still the mean over 100 LO periods that ends where the tone starts
+(now 1170 ns), 19 ns after the fall, and the gain is fitted over one IF period from
+1195 ns, 25 ns after the tone starts. The run ends at 1396 ns instead of 1451 ns. The
+power-up from 0 V and the search timing are unchanged.
+
+| Figure | 1451 ns run | 1396 ns run |
+|---|---|---|
+| done_cycles | 7.0094 | 7.0094 |
+| code / trim_code | 20 / 20 | 20 / 20 |
+| offset_before_mv | 24.8122 | 24.8122 |
+| offset_mv | -0.54183 | -0.53994 |
+| writeback_offset_mv | 0.54183 | 0.53994 |
+| gain_db | 8.22544 | 8.22568 |
+| time points | 145377 | 139858 |
+| CPU, user + system (s) | 1235.9 | 1057.2 |
+
+The second run is commit 564df80. Both runs shared the machine with other simulations,
+and the first had more of them, so its CPU time is inflated. The count of time points, 4 %
+lower, is the fairer measure of the saving. Only tt was run. The 25 ns wait for the tone
+was judged from tt, where the output settles fastest.
+
+Most of the run is still the wait before the search. The offset before the search,
+averaged over 100 LO periods, was within 0.004 mV of its final value by 500 ns at tt.
+The search still starts at 750 ns because the project's start-up row (at most 680 ns
+after the ramp) is tied to it, and the longest start-up in CI was 535 ns.
