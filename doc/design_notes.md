@@ -473,9 +473,9 @@ power-up from 0 V and the search timing are unchanged.
 The second run is commit 564df80. Both runs shared the machine with other simulations,
 and the first had more of them, so its CPU time is inflated. The count of time points, 4 %
 lower, is the fairer measure of the saving. Only tt was run. The 25 ns wait for the tone
-was judged at tt alone, and the output's time constant at other corners runs up to
-about 4.5 ns, so 25 ns there is worth about 19 ns at tt, where the gain was within
-0.0012 dB by 15 ns.
+was judged at tt alone. The output's time constant runs from about 3.5 to 4.5 ns over
+the corners, so 25 ns anywhere is worth at least 19 ns at tt, and at tt the gain was
+within 0.0012 dB by 15 ns.
 
 Most of the run is still the wait before the search. The offset before the search,
 averaged over 100 LO periods, was within 0.004 mV of its final value by 500 ns at tt.
