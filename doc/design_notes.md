@@ -426,7 +426,8 @@ fault patch on a copy of the files it edits, so a stale patch shows in pytest.
 The trim bench used a 10 ps maximum step. Its figures are levels averaged over whole LO
 periods, so we ran the nominal sample at ss_cold at 10 ps and at 20 ps
 (`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 0`, with the print step
-equal to the maximum step). The 10 ps deck is the one of commit f6a32d6. Both runs took
+equal to the maximum step). The 10 ps deck is the one of commit f6a32d6, and the 20 ps
+deck that of commit 74fd980. Both runs took
 DEC low in step 1 and high in steps 2 to 6, and ended on code 32.
 
 | Figure | 10 ps | 20 ps | Limit |
@@ -440,7 +441,8 @@ DEC low in step 1 and high in steps 2 to 6, and ended on code 32.
 
 The largest shift is 0.013 mV on the offsets, 0.2 % of the residual's limit, so the bench
 now runs at 20 ps. The CPU times are from a machine about 2.2 times slower than the one
-that runs CI, with other simulations sharing it.
+that runs CI, with other simulations sharing it. The mismatch samples and ss_hot were
+not run at 20 ps before the change.
 
 ## Idle time in the system bench
 
