@@ -427,8 +427,8 @@ The trim bench used a 10 ps maximum step. Its figures are levels averaged over w
 periods, so we ran the nominal sample at ss_cold at 10 ps and at 20 ps
 (`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 0`, with the print step
 equal to the maximum step). The 10 ps deck is the one of commit f6a32d6, and the 20 ps
-deck that of commit 74fd980. Both runs took
-DEC low in step 1 and high in steps 2 to 6, and ended on code 32.
+deck that of commit 74fd980. Both runs took DEC low in step 1 and high in steps 2 to 6,
+and ended on code 32.
 
 | Figure | 10 ps | 20 ps | Limit |
 |---|---|---|---|
