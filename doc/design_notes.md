@@ -521,3 +521,66 @@ to about 0.28 mV and the settling time by some 35 ns. The supply current, averag
 12 LO periods, is within 3 uA of its final value 20 ns after the operating point, so the
 supply run now stops at 100 ns and its 196-period mean starts at 20 ns. That reads
 2.7177 mA for 41 s of CPU time.
+
+## Trim bench at a 20 ps step
+
+The trim bench used a 10 ps maximum step. Its figures are levels averaged over whole LO
+periods, so we ran the nominal sample at ss_cold at 10 ps and at 20 ps
+(`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 0`, with the print step
+equal to the maximum step). The 10 ps deck is the one of commit f6a32d6, and the 20 ps
+deck that of commit 74fd980. Both runs took DEC low in step 1 and high in steps 2 to 6,
+and ended on code 32.
+
+| Figure | 10 ps | 20 ps | Limit |
+|---|---|---|---|
+| untrimmed_mv | 0.473191 | 0.486597 | reported |
+| residual_mv | 0.473191 | 0.486597 | at most 6 |
+| search_step_mv | 2.23488 | 2.23504 | |
+| settling_mv | 0.00737953 | 0.00723862 | at most 0.1 |
+| decision_ns | 5.455 | 5.446 | |
+| CPU, user + system (s) | 309.5 | 172.8 | |
+
+The largest shift is 0.013 mV on the offsets, 0.2 % of the residual's limit, so the bench
+now runs at 20 ps. The CPU times are from a machine about 2.2 times slower than the one
+that runs CI, with other simulations sharing it. The mismatch samples and ss_hot were
+not run at 20 ps before the change.
+
+## Idle time in the system bench
+
+The system bench keeps its 10 ps maximum step, because its main figure is an RF gain, so
+its cost follows the simulated time. The waveforms of a run at tt
+(`signoff sim signoff/lugmix.toml system --corner tt` on commit 74fd980) showed two idle
+stretches after the search. DONE rose at 1100.3 ns and TRIM held code 20 from 1100.3 ns,
+but TEST_EN fell only at 1150 ns. After the tone started at 1210 ns, a gain fitted from
+1230 ns was within 0.0003 dB of the one from 1250 ns, and one from 1225 ns within
+0.0012 dB. The write-back itself had settled to 0.002 mV by 20 ns after the TEST_EN
+fall, so the 19 ns before the offset mean stay.
+
+TEST_EN now falls at 1110 ns, while CLK is still high, rather than on the 1150 ns CLK
+rise. The offset is still the mean over 100 LO periods that ends where the tone starts
+(now 1170 ns), 19 ns after the fall, and the gain is fitted over one IF period from
+1195 ns, 25 ns after the tone starts. The run ends at 1396 ns instead of 1451 ns. The
+power-up from 0 V and the search timing are unchanged.
+
+| Figure | 1451 ns run | 1396 ns run |
+|---|---|---|
+| done_cycles | 7.0094 | 7.0094 |
+| code / trim_code | 20 / 20 | 20 / 20 |
+| offset_before_mv | 24.8122 | 24.8122 |
+| offset_mv | -0.54183 | -0.53994 |
+| writeback_offset_mv | 0.54183 | 0.53994 |
+| gain_db | 8.22544 | 8.22568 |
+| time points | 145377 | 139858 |
+| CPU, user + system (s) | 1235.9 | 1057.2 |
+
+The second run is commit 564df80. Both runs shared the machine with other simulations,
+and the first had more of them, so its CPU time is inflated. The count of time points, 4 %
+lower, is the fairer measure of the saving. Only tt was run. The 25 ns wait for the tone
+was judged at tt alone. The output's time constant runs from about 3.5 to 4.5 ns over
+the corners, so 25 ns anywhere is worth at least 19 ns at tt, and at tt the gain was
+within 0.0012 dB by 15 ns.
+
+Most of the run is still the wait before the search. The offset before the search,
+averaged over 100 LO periods, was within 0.004 mV of its final value by 500 ns at tt.
+The search still starts at 750 ns because the project's start-up row (at most 680 ns
+after the ramp) is tied to it, and the longest start-up in CI was 535 ns.
