@@ -69,7 +69,7 @@ crossings: deps rtl layout
 # whole circuit at typical, then the tests and every configuration's sign-off
 .PHONY: main test signoff
 
-main: deps rtl
+main: deps rtl layout
 	signoff sim signoff/lugmix.toml system --corner tt
 
 test: deps rtl pytest signoff
