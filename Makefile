@@ -8,7 +8,7 @@ deps: $(BUILD)/deps.stamp
 
 $(BUILD)/deps.stamp: Makefile
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib klayout
 	touch $@
 
 rtl: $(BUILD)/rtl/lugmix_tester.vvp
@@ -17,7 +17,8 @@ $(BUILD)/rtl/lugmix_tester.vvp: tb/lugmix_tester_cosim.sv rtl/lugmix_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s lugmix_tester_cosim -o $@ tb/lugmix_tester_cosim.sv rtl/lugmix_ctrl.sv
 
-pytest: deps
+# the layout tests read the core's GDS
+pytest: deps layout
 	$(PYTHON) -m pytest -q tests
 
 # mixer core layout, drawn by Magic from the kit's device generators

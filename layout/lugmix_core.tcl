@@ -95,8 +95,9 @@ proc ring {kind x1 y1 x2 y2} {
 
 # transistor rows
 #
-# A row is a list of parts {name device w l nf}, placed left to right at one
-# centre height and centred on x = 0. Strips 0, 2, 4 ... of a part are its
+# A row is a list of parts {name device w l nf ?space?}, placed left to right
+# at one centre height and centred on x = 0. A part's optional space (um) is
+# left before it on top of the gap. Strips 0, 2, 4 ... of a part are its
 # source, the odd ones its drain. Gate contacts: below L = 0.26 the kit
 # alternates them, even fingers below and odd fingers above; longer gates
 # have them at both ends.
@@ -110,7 +111,8 @@ proc row {parts cy gap} {
     set x 0
     set names {}
     foreach spec $parts {
-        lassign $spec name device w l nf
+        lassign $spec name device w l nf space
+        if {$space ne ""} { set x [expr {$x + $space}] }
         box [ongrid $x]um 0 [ongrid $x]um 0
         magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 0
         lassign [bbox $name] x1 y1 x2 y2
@@ -207,17 +209,19 @@ row [list {DQ1 nfet_01v8 8 0.2 2} {Q1A nfet_01v8 8 0.2 2} {Q2A nfet_01v8 8 0.2 2
 # PMOS loads
 #
 # LA1 to LA5 make XMLF1 and LB1 to LB5 make XMLF2, seven fingers each, in the
-# order A B B A A C D B B A A B with the CMFB loads (LC, LD) in the middle. The
-# 35 fingers of a fixed load can't be split evenly, so its centroid sits a
-# fifth of a part pitch off the other's.
+# order A B B B A C D A A A B B with the CMFB loads (LC, LD) in the middle.
+# In an even pitch this order leaves the fixed loads' centroids 1.02 um apart,
+# because the middle pair is wider than a part. LA1 and LB5 therefore sit
+# 2.56 um further out, which brings both centroids onto x = 0.
 set wf 21.57
 set cyP [expr {$cyQ + 4 + 2.2 + 0.7 + 2.2 + 0.7 + 2.2 + $wf / 2}]
 set wc 20
-row [list [list DP1 pfet_01v8 $wf 1 1] [list LA1 pfet_01v8 $wf 1 7] [list LB1 pfet_01v8 $wf 1 7] \
-          [list LB2 pfet_01v8 $wf 1 7] [list LA2 pfet_01v8 $wf 1 7] [list LA3 pfet_01v8 $wf 1 7] \
+set outer 2.56
+row [list [list DP1 pfet_01v8 $wf 1 1] [list LA1 pfet_01v8 $wf 1 7] [list LB1 pfet_01v8 $wf 1 7 $outer] \
+          [list LB2 pfet_01v8 $wf 1 7] [list LB3 pfet_01v8 $wf 1 7] [list LA2 pfet_01v8 $wf 1 7] \
           [list LC pfet_01v8 $wc 1 5] [list LD pfet_01v8 $wc 1 5] \
-          [list LB3 pfet_01v8 $wf 1 7] [list LB4 pfet_01v8 $wf 1 7] [list LA4 pfet_01v8 $wf 1 7] \
-          [list LA5 pfet_01v8 $wf 1 7] [list LB5 pfet_01v8 $wf 1 7] [list DP2 pfet_01v8 $wf 1 1]] $cyP $gap
+          [list LA3 pfet_01v8 $wf 1 7] [list LA4 pfet_01v8 $wf 1 7] [list LA5 pfet_01v8 $wf 1 7] \
+          [list LB4 pfet_01v8 $wf 1 7] [list LB5 pfet_01v8 $wf 1 7 $outer] [list DP2 pfet_01v8 $wf 1 1]] $cyP $gap
 
 # ring extents
 set nx2 [expr {[get DT2 x2] + 1.0}]

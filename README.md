@@ -127,7 +127,7 @@ Two commands do everything, from a clone with the tools below installed:
 | `make main` | Builds the controller and the core's GDS, then runs the whole circuit at typical: the system bench powers lugmix up from 0 V, runs the trim search with the controller in d_cosim, writes the code back on TRIM and converts a -40 dBm tone. It prints the figures. |
 | `make test` | Builds the controller and the core's GDS, runs the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`. |
 
-Both install the Python packages they import (numpy, scipy, pytest and matplotlib) on first use.
+Both install the Python packages they import (numpy, scipy, pytest, matplotlib and klayout) on first use.
 Runs too long for CI are make targets of their own, and their figures are recorded in
 `doc/design_notes.md`:
 
