@@ -2,6 +2,9 @@
 .subckt lugmix_buf VDD VSS OUTP OUTN BBP BBN VBN
 
 * followers, body on source
+* Each needs its own isolated p-well in deep n-well. The p-well diode to the deep n-well
+* and its 30 to 50 fF on each of BBP and BBN are left out here. They come in when the
+* buffer is drawn and extracted.
 * low V_GS keeps the sink out of triode
 XMFP VDD OUTP BBP BBP sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9
 XMFN VDD OUTN BBN BBN sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=2.32 ps=22.9

@@ -233,5 +233,11 @@ BBP and BBN sit one follower V_GS lower, and the next stage must accept that com
 (row startup_bbcm). The loop gain of the CMFB is low, so the output common mode moves
 somewhat with process and temperature (row startup_outcm).
 
+**Follower wells.** The followers that drive BBP and BBN have their body tied to their
+source, so on SKY130 each one sits in its own isolated p-well inside a deep n-well. Each
+p-well then has a diode to the deep n-well and about 30 to 50 fF on its output (an
+estimate). The buffer is still a schematic, so neither is in the figures above. Both will
+be drawn and extracted with the buffer's layout.
+
 **IBIAS.** Every current in the IP is mirrored from IBIAS, so the gain, the supply current
 and the DAC step all scale with it. A code trimmed at one IBIAS holds only at that IBIAS.
