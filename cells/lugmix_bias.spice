@@ -9,8 +9,10 @@ XRVBN IBIAS VBN VSS sky130_fd_pr__res_high_po W=1.41 L=20
 
 * PMOS reference
 XMN1 VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* same density as the fixed loads
-XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=1 ad=14.5 as=14.5 pd=100.6 ps=100.6
+* two 25 um fingers at the fixed loads' density, repeated so that XMPI can be a third
+* copy of the same finger
+XMPD1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMPD2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * PMOS sources
 * 50 uA each into the RF and LO replicas, as four units of the 12.5 uA source so
@@ -29,8 +31,10 @@ XMPC4 GLO VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12.5 L=1 nf=1 ad=3.625 as=3.625 
 * sum asks for, because XMPA and XMPC lose that much to their small V_SD, and the
 * output common mode follows VBTAIL at about 30 mV per mV.
 XMPE D VBP VDD VDD sky130_fd_pr__pfet_01v8 W=90.4 L=1 nf=7 ad=14.98 as=14.98 pd=15.23 ps=15.23
-* 4 uA into the DAC reference
-XMPI IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 25 uA into the DAC reference
+* A narrower device falls in another width bin of the kit's models, and W = 4 um gave
+* 4.86 uA at tt and a ratio that moved by 8 % over the corners.
+XMPI IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * tail replica
 * tail density at the sum of the replica currents. Its V_th mismatch moves the

@@ -2,10 +2,9 @@
 .subckt lugmix_dac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC TEST_EN
 
 * reference diode
-* Seven unit copies and a quarter unit (four copies in series) take the 4 uA from IDAC,
-* so a unit is 4 uA / 7.25 = 0.55 uA. With eight copies (0.5 uA) a 20-sample mismatch
-* run reached only 48.8 mV of range at ff_cold and at most a 2.50 mV step at ss_hot.
-* The ratio 8 / 7.25 places both about 8 % inside their limits.
+* Thirty-six unit copies and a half unit (two copies in series) take the 25 uA from IDAC,
+* so a unit is 25 uA / 36.5 = 0.68 uA. That centres the step and range between their
+* limits over the corners and under mismatch.
 * Every sink and the reference are copies of one single-finger unit, as the corner
 * models of the kit move the current of a multi-finger device by up to 4 % with nf and
 * would bend the major carries at ss and ff. L = 12 um holds the MSB within
@@ -17,10 +16,37 @@ XMREF3 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.1
 XMREF4 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF5 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMREF6 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREF7A IDAC IDAC RQ1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREF7B RQ1 IDAC RQ2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREF7C RQ2 IDAC RQ3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMREF7D RQ3 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF7 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF8 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF9 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF10 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF11 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF12 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF13 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF14 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF15 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF16 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF17 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF18 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF19 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF20 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF21 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF22 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF23 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF24 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF25 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF26 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF27 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF28 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF29 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF30 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF31 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF32 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF33 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF34 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF35 IDAC IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF36A IDAC IDAC RH VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMREF36B RH IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * weighted sinks
 XMS0_0 S0 IDAC VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
