@@ -177,3 +177,56 @@ runs on its benches. The runs named here are recorded in ``doc/design_notes.md``
        weak (929 ns at ss_cold), so they now carry 50 uA.
      - startup_time, startup_drift, startup_outcm and startup_bbcm at every corner,
        and the planted CMFB fault that startup_outcm catches.
+
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was read again as netlists, GDS and CI waveforms, with a few added
+runs. Nothing found breaks a locked row. The runs named here are recorded in
+``doc/design_notes.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - ``make main`` on a fresh clone stopped before any simulation: the system bench
+       simulates the extracted core, and the target built no GDS.
+     - minor
+     - ``make main`` depends on ``make layout``, so the core is drawn first.
+     - ``make deps rtl layout`` builds the GDS on a tree without ``build/``. The two
+       README commands have not yet been run from a fresh clone with an empty HOME.
+   * - G3
+     - The PMOS loads were drawn A B B A A C D B B A A B, which left the two fixed loads'
+       centroids 5.14 um apart, so a gradient that changes after trim is not cancelled.
+     - minor
+     - The order is A B B B A C D A A A B B, with the two outermost parts 2.56 um further
+       out, which puts both centroids on the row's centre.
+     - ``tests/test_part_centroids.py``, which reads the gate centroids back from the
+       built GDS with ``layout/part_centroids.py`` and fails above 1 um (0.000 um on the
+       built core); drc, lvs and core_gain in ``signoff run signoff/lugmix_core.toml`` on
+       the redrawn core.
+   * - G4
+     - The DAC unit was 0.67 uA (IDAC 4.86 uA at tt), not the 0.55 uA of the notes,
+       because XMPI (W = 4 um) and the diode XMPD (W = 50 um) fall in different width
+       bins of the models. The mirror ratio moved by 8 % over the corners.
+     - major
+     - XMPD is two repeated 25 um fingers and XMPI a third copy, so IDAC follows XMPD's
+       current within 1.5 % over tt, ss_cold and ff_cold. The reference is 36.5 units,
+       and the unit measures 0.679 uA at tt (0.653 uA at ss_cold, 0.689 uA at ff_cold).
+     - The dac_unit operating point at tt, ss_cold and ff_cold; dac_step,
+       dac_range_top and dac_range_bottom at tt; the recorded ``make dac-mismatch`` run.
+   * - G6
+     - The followers XMFP and XMFN have their body on their source, which on SKY130
+       needs an isolated p-well in deep n-well, with its diode and about 30 to 50 fF a
+       side, and no project file said so.
+     - minor
+     - The buffer cell and the datasheet say so. The wells will be drawn and extracted
+       with the buffer.
+     - Nothing yet. The buffer's LVS and its extracted rows will cover it once it is
+       drawn.

@@ -420,3 +420,71 @@ the cmfb_inputs_swapped fault no longer applied. `.ci/run` on a clean clone of c
 9fd952d failed there (faults: "1 out of 1 hunk FAILED"), while every row was met. The
 patch was remade against the new cell, and tests/test_fault_patches.py now tries each
 fault patch on a copy of the files it edits, so a stale patch shows in pytest.
+
+## The fixed loads' centroids sat half a part apart
+
+The PMOS loads were drawn in the order A B B A A C D B B A A B, where A makes XMLF1, B
+makes XMLF2 and C and D are the CMFB loads. By the parts' positions that put the two
+fixed loads' gate centroids 5.14 um apart, while the script's comment claimed a fifth of
+a pitch. A gradient that changes after trim was then not cancelled.
+
+The row is now A B B B A C D A A A B B. With an even pitch that order would still leave
+the centroids 1.02 um apart, because the C and D pair is wider than one part, so LA1 and
+LB5 are placed 2.56 um further out. `layout/part_centroids.py` reads every part's gate
+(diffusion under poly) back from the GDS and prints the centroids, and
+tests/test_part_centroids.py fails on the built GDS above 1 um. On the GDS that
+`make layout` built on 2026-12-23 (commit cb7fe2d), both loads have 754.95 um2 of gate
+with the centroids at x = 0.000 um and y = 68.785 um.
+
+`signoff run signoff/lugmix_core.toml` on the same tree ended SIGNOFF PASS in 375 s of
+CPU (188 s of wall time). The core bench also carries the new DAC feed of the bias cell
+(below), so its figures move with both changes.
+
+| Figure | CI run of 2dab6ef | Redrawn core, cb7fe2d |
+|---|---|---|
+| DRC | no violation | no violation |
+| LVS | match | 17 devices and 12 ports match |
+| Wiring capacitance | 1,145 fF | 1,164 fF |
+| core_gain at ff_cold / tt / ss_cold | 8.08 / 8.61 / 9.26 dB | 8.06 / 8.57 / 9.21 dB |
+| Planted fault quad_gate_wrong_lo | caught by lvs | caught by lvs |
+
+## The DAC unit was 0.67 uA, not 0.55 uA
+
+The DAC reference was fed by XMPI (W = 4 um), a copy of the PMOS diode XMPD (W = 50 um).
+The two widths fall in different bins of the kit's models, so XMPI gave 4.86 uA at tt
+instead of 4 uA, the unit was 0.67 uA rather than the 0.55 uA these notes gave, and the
+mirror ratio moved by 8 % over the corners.
+
+XMPD is now two 25 um fingers and XMPI a third copy of the same finger, so the feed is
+half of XMPD's current at every corner. The DAC's reference is 36 unit copies and a half
+unit (two copies in series), for a unit near 0.68 uA. The `dac_unit` operating point
+(`signoff sim signoff/mismatch/lugmix.toml dac_unit --corner tt,ss_cold,ff_cold`, code 32,
+commit 2c031cc, 12 s of CPU) measures what the circuit carries:
+
+| Corner | XMPD (uA) | IDAC (uA) | IDAC / XMPD | Unit (uA) | IDAC in units |
+|---|---|---|---|---|---|
+| tt | 50.00 | 24.77 | 0.4954 | 0.679 | 36.48 |
+| ss_cold | 48.68 | 23.89 | 0.4907 | 0.653 | 36.57 |
+| ff_cold | 50.40 | 25.10 | 0.4980 | 0.689 | 36.43 |
+
+The fixed unit, the LSB and an MSB copy agree to 0.01 %. The feed ratio now moves by
+1.5 % over these corners. The supply current grows by about 20 uA.
+
+`signoff sim signoff/lugmix.toml dac --corner tt` on commit cb7fe2d read a largest step of
+2.162 mV, a mean step of 2.140 mV, and ranges of +66.35 and -68.47 mV (CI's tt figures of
+2dab6ef were 2.13 mV and +65.5 mV).
+
+## A 20 ps step for the dac bench
+
+The dac bench ran at tt with a 10 ps and a 20 ps maximum step (commit cb7fe2d, the 20 ps
+run from a copy of the deck). Every limited figure agreed to within 0.03 % of its limit,
+and the longer step saved 44 % of the CPU time, so benches/dac.sp now uses 20 ps.
+
+| Figure | 10 ps | 20 ps | Limit |
+|---|---|---|---|
+| step_mv | 2.1624 | 2.1630 | ≤ 3 |
+| range_top_mv | 66.351 | 66.351 | ≥ 50 |
+| range_bottom_mv | -68.474 | -68.477 | ≤ -50 |
+| carry_31_mv | 2.1624 | 2.1630 | |
+| offset_code32_mv | 0.379 | 0.390 | |
+| CPU (user + sys) | 898 s | 504 s | |
