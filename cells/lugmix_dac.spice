@@ -2,8 +2,9 @@
 .subckt lugmix_dac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC TEST_EN
 
 * reference diode
-* Thirty-six unit copies and a half unit (two copies in series) take the 25 uA from IDAC,
-* so a unit is 25 uA / 36.5 = 0.68 uA. That centres the step and range between their
+* Thirty-six unit copies and a half unit (two copies in series) share the current from
+* IDAC. At the operating point IDAC carries 24.8 uA and a unit 0.679 uA at tt (0.653 uA
+* at ss_cold, 0.689 uA at ff_cold). That centres the step and range between their
 * limits over the corners and under mismatch.
 * Every sink and the reference are copies of one single-finger unit, as the corner
 * models of the kit move the current of a multi-finger device by up to 4 % with nf and
