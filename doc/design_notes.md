@@ -488,3 +488,23 @@ and the longer step saved 44 % of the CPU time, so benches/dac.sp now uses 20 ps
 | carry_31_mv | 2.1624 | 2.1630 | |
 | offset_code32_mv | 0.379 | 0.390 | |
 | CPU (user + sys) | 898 s | 504 s | |
+
+## DAC mismatch with the new feed
+
+`make dac-mismatch` (here `signoff sim -j 3 signoff/mismatch/lugmix.toml dac_codes
+--samples 20`, CI's seed) ran on commit 2c031cc, started 2026-12-23 at 23:36 UTC, with
+20 samples at ff_cold and 20 at ss_hot. It took 7,945 s of CPU and 46 minutes of wall
+time on three cores. Every sample met the three mismatch rows.
+
+| Figure | ff_cold | ss_hot | Limit |
+|---|---|---|---|
+| Largest of the 15-16, 31-32 and 47-48 steps (mV) | 1.769 to 2.267 | 2.291 to 2.753 | ≤ 3 |
+| Mean step (mV) | 1.769 to 1.944 | 2.257 to 2.409 | |
+| 31 to 32 carry (mV) | 1.436 to 2.267, sigma 0.183 | 1.990 to 2.753, sigma 0.167 | |
+| Range, code 32 to 63 (mV) | 54.76 to 60.15 | 69.88 to 74.59 | ≥ 50 |
+| Range, code 32 to 0 (mV) | -62.29 to -56.69 | -77.18 to -72.33 | ≤ -50 |
+
+The smallest range (ff_cold, sample 1) keeps 9.5 % above its limit and the largest step
+(ss_hot, sample 13) 8.2 % below its own, so the unit sits near the middle of what the two
+rows allow. The earlier run with the 7.25-unit reference gave at least +53.44 and
+-55.08 mV and at most 2.741 mV.
