@@ -506,5 +506,5 @@ time on three cores. Every sample met the three mismatch rows.
 
 The smallest range (ff_cold, sample 1) keeps 9.5 % above its limit and the largest step
 (ss_hot, sample 13) 8.2 % below its own, so the unit sits near the middle of what the two
-rows allow. The earlier run with the 7.25-unit reference gave at least +53.44 and
--55.08 mV and at most 2.741 mV.
+rows allow. The earlier run with the 7.25-unit reference, on the schematic core, gave at
+least +53.44 and -55.08 mV and at most 2.741 mV.
