@@ -456,8 +456,8 @@ instead of 4 uA, the unit was 0.67 uA rather than the 0.55 uA these notes gave, 
 mirror ratio moved by 8 % over the corners.
 
 XMPD is now two 25 um fingers and XMPI a third copy of the same finger, so the feed is
-half of XMPD's current at every corner. The DAC's reference is 36 unit copies and a half
-unit (two copies in series), for a unit near 0.68 uA. The `dac_unit` operating point
+about half of XMPD's current at every corner. The DAC's reference is 36 unit copies and a
+half unit (two copies in series), for a unit near 0.68 uA. The `dac_unit` operating point
 (`signoff sim signoff/mismatch/lugmix.toml dac_unit --corner tt,ss_cold,ff_cold`, code 32,
 commit 2c031cc, 12 s of CPU) measures what the circuit carries:
 
@@ -468,7 +468,10 @@ commit 2c031cc, 12 s of CPU) measures what the circuit carries:
 | ff_cold | 50.40 | 25.10 | 0.4980 | 0.689 | 36.43 |
 
 The fixed unit, the LSB and an MSB copy agree to 0.01 %. The feed ratio now moves by
-1.5 % over these corners. The supply current grows by about 20 uA.
+1.5 % over these corners. XMPI draws 20 uA more than before, yet the supply bench at tt
+(`signoff sim signoff/lugmix.toml supply --corner tt`, commit 8aea43b, 87 s of CPU) reads
+2.715 mA against 2.72 mA in CI's run of 2dab6ef. The bias cell's other mirrors were not
+compared device by device, so where the difference went is not known.
 
 `signoff sim signoff/lugmix.toml dac --corner tt` on commit cb7fe2d read a largest step of
 2.162 mV, a mean step of 2.140 mV, and ranges of +66.35 and -68.47 mV (CI's tt figures of
