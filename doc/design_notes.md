@@ -675,3 +675,28 @@ The smallest range (ff_cold, sample 1) keeps 9.5 % above its limit and the large
 (ss_hot, sample 13) 8.2 % below its own, so the unit sits near the middle of what the two
 rows allow. The earlier run with the 7.25-unit reference, on the schematic core, gave at
 least +53.44 and -55.08 mV and at most 2.741 mV.
+
+## The system bench on a 20 ps step, and trim at 40 ps
+
+The system bench is the costliest deck after trim. Its gain window is one IF period at the
+end of a 1396 ns run, and everything before it is levels, so we tried it on a 20 ps maximum
+step at tt (`signoff sim signoff/lugmix.toml system --corner tt`, 10 ps run from the system
+bench's idle-time section above):
+
+| Figure | 10 ps | 20 ps |
+|---|---|---|
+| done_cycles | 7.0094 | 7.0095 |
+| code / trim_code | 20 / 20 | 20 / 20 |
+| offset_before_mv | 24.8122 | 24.823 |
+| writeback_offset_mv | 0.53994 | 0.52965 |
+| gain_db | 8.22568 | 8.2887 |
+| CPU (s) | 1057 (shared machine) | 523 |
+
+The gain reads 0.063 dB high at 20 ps, the same error the gain bench shows at that step,
+against the main rows' margin of 1.7 dB. The system bench now runs at 20 ps, and the gain
+bench keeps 10 ps, so conv_gain still gives the gain at the finer step.
+
+Trim was also run at 40 ps at ss_cold (`--samples 0`), 93 s of CPU against 173 s at 20 ps.
+The decisions and the step held (2.2359 mV), but the offsets moved from 0.4732 mV at 10 ps
+and 0.4866 mV at 20 ps to 0.5412 mV. That error of 0.07 mV is about a seventh of the typical
+residual, which is the headline figure, so trim stays at 20 ps.
