@@ -201,6 +201,15 @@ runs. Nothing found breaks a locked row. The runs named here are recorded in
      - ``make main`` depends on ``make layout``, so the core is drawn first.
      - ``make deps rtl layout`` builds the GDS on a tree without ``build/``. The two
        README commands have not yet been run from a fresh clone with an empty HOME.
+   * - G2
+     - One injection current served every corner, so the search bench's +-40 mV became
+       +34.6/-32.7 mV at ff_cold and +45.1/-42.9 mV at ss_hot.
+     - minor
+     - ``benches/search.py`` sizes the injection at each corner from short runs at code
+       32 in normal mode, measures the sized offsets again, and then runs the search
+       deck. The injected offsets are printed beside the cycles and the codes.
+     - search_injection (at most 0.5 mV from +-40 mV), search_cycles and search_code at
+       every corner in CI.
    * - G3
      - The PMOS loads were drawn A B B A A C D B B A A B, which left the two fixed loads'
        centroids 5.14 um apart, so a gradient that changes after trim is not cancelled.
@@ -221,6 +230,18 @@ runs. Nothing found breaks a locked row. The runs named here are recorded in
        and the unit measures 0.679 uA at tt (0.653 uA at ss_cold, 0.689 uA at ff_cold).
      - The dac_unit operating point at tt, ss_cold and ff_cold; dac_step,
        dac_range_top and dac_range_bottom at tt; the recorded ``make dac-mismatch`` run.
+   * - G5
+     - CI cost about 207 CPU-minutes, so two cores would need over 100 minutes before
+       any further step.
+     - major
+     - By count, with every condition, corner, sample and figure kept. The trim, search,
+       system, start-up, supply and dac benches run on a 20 ps maximum step, each
+       compared with 10 ps at one corner. The RF gain benches fit from 50 ns and end at
+       250 ns. The trim bench changes code by alter without a reset, the search and
+       system timelines lost their idle time, and the CMFB fault is caught on the cmfb
+       bench instead of a start-up run at each corner.
+     - ``.ci/run`` prints its CPU and wall time, and ``doc/bench_cost.py`` sums each
+       bench's time from the run folders (table in ``doc/design_notes.md``).
    * - G6
      - The followers XMFP and XMFN have their body on their source, which on SKY130
        needs an isolated p-well in deep n-well, with its diode and about 30 to 50 fF a
@@ -230,3 +251,27 @@ runs. Nothing found breaks a locked row. The runs named here are recorded in
        with the buffer.
      - Nothing yet. The buffer's LVS and its extracted rows will cover it once it is
        drawn.
+
+Review of the plan for steps 4 to 7
+-----------------------------------
+
+The plan's section on the drawn blocks, the two modes, the noise estimate and the CI budget
+was read against the cells as built. The rows below are the ones that the present design
+already answers. The others will be added with the steps they belong to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P5
+     - The plan's CI budget of 180 CPU-minutes was set before the signed-off design's run
+       was measured at about 207, and steps 4 to 7 add 70 to 80 more.
+     - major
+     - The budget covers every step, and the present benches come down first (G5).
+     - The CPU time that ``.ci/run`` prints with every landing.
+
