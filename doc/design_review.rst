@@ -199,8 +199,8 @@ runs. Nothing found breaks a locked row. The runs named here are recorded in
        simulates the extracted core, and the target built no GDS.
      - minor
      - ``make main`` depends on ``make layout``, so the core is drawn first.
-     - ``make deps rtl layout`` builds the GDS on a tree without ``build/``. The two
-       README commands have not yet been run from a fresh clone with an empty HOME.
+     - ``make main`` from a fresh clone with an empty HOME (428 s, commit 5fbddb6), and
+       ``make test`` by ``.ci/run`` on a clean clone with an empty HOME.
    * - G2
      - One injection current served every corner, so the search bench's +-40 mV became
        +34.6/-32.7 mV at ff_cold and +45.1/-42.9 mV at ss_hot.
