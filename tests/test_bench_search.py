@@ -6,9 +6,9 @@ import pytest
 from benches import search as search_command
 from measure import bench_search
 from measure.raw import RawFileError, read_raw
+from logic_waves import VDD, bus, edge, pulse
 from rawfiles import write_raw
 
-VDD = 1.8
 STEP = 10e-12
 LO_PERIOD = 1 / 2.45e9
 
@@ -18,27 +18,6 @@ T_BACK = (450e-9, 950e-9)
 T_NEXT = (480e-9, 980e-9)
 T_FLIP = 510e-9
 T_STOP = 1011e-9
-
-
-def edge(t, at, rising=True):
-    """A 100 ps logic edge centred on `at`."""
-    ramp = np.clip((t - at) / 100e-12 + 0.5, 0.0, 1.0)
-    return VDD * (ramp if rising else 1.0 - ramp)
-
-
-def pulse(t, start, stop):
-    return edge(t, start) * (1 - edge(t, stop) / VDD)
-
-
-def bus(t, changes, bits=6):
-    """Analog bits, most significant first, for a list of (time, code) changes."""
-    waves = []
-    for bit in range(bits - 1, -1, -1):
-        level = np.zeros_like(t)
-        for when, code in changes:
-            level = np.where(t >= when, VDD * ((code >> bit) & 1), level)
-        waves.append(level)
-    return waves
 
 
 # best code
