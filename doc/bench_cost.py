@@ -26,7 +26,10 @@ def run_folders(root):
         spans[folder] = max(times) - min(times)
     if not spans:
         raise ValueError(f"no run folder under {root}")
-    return spans
+
+    # A planted fault's own folder logs the whole fault run, whose simulations have
+    # folders of their own, so it would be counted twice.
+    return {folder: span for folder, span in spans.items() if not any(folder in other.parents for other in spans)}
 
 
 def group(root, folder):

@@ -45,3 +45,13 @@ def test_missing_or_empty_folder_fails(tmp_path):
         bench_cost.costs(tmp_path / "empty")
     result = subprocess.run([sys.executable, "doc/bench_cost.py", str(tmp_path / "absent")], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_a_folder_around_other_runs_is_not_counted(tmp_path):
+    fault = tmp_path / "faults" / "sense_resistors_half_length"
+    make_run(fault / "run" / "spec" / "gain" / "tt", 100, 160)
+    (fault / "patch.log").write_text("applied\n")
+    (fault / "run.log").write_text("done\n")
+    os.utime(fault / "patch.log", (0, 0))
+    os.utime(fault / "run.log", (6000, 6000))
+    assert bench_cost.costs(tmp_path) == [("fault sense_resistors_half_length: gain", 1, pytest.approx(1.0))]

@@ -700,3 +700,60 @@ Trim was also run at 40 ps at ss_cold (`--samples 0`), 93 s of CPU against 173 s
 The decisions and the step held (2.2359 mV), but the offsets moved from 0.4732 mV at 10 ps
 and 0.4866 mV at 20 ps to 0.5412 mV. That error of 0.07 mV is about a seventh of the typical
 residual, which is the headline figure, so trim stays at 20 ps.
+
+## CI cost
+
+`.ci/run` on a clean clone of commit 1a3a3c2, with an empty HOME, on this 8-core machine
+printed 3441 s of wall time and 23674 s user plus 155 s system, 397.1 CPU-minutes. Both
+configurations ended SIGNOFF PASS. The run of the signed-off design, commit 2dab6ef, took 2110 s and
+about 207 CPU-minutes on an earlier machine. The table gives each bench's CPU-minutes, from
+the run folders' times (`python3 doc/bench_cost.py build/signoff/lugmix
+build/signoff/lugmix_core` in the CI clone for the new run), and the CPU seconds of the
+same bench alone at one corner on this machine before and after its cut, from the runs
+recorded in the sections above.
+
+| Bench | Run of 2dab6ef (min) | Run of 1a3a3c2 (min) | Alone here, before and after (s) |
+|---|---|---|---|
+| trim (44 runs) | 70 | 149.4 | ss_cold nominal, 310 at 10 ps, 173 at 20 ps |
+| system | 26 | 46.3 | tt, 1236 (1451 ns, 10 ps), 523 (1396 ns, 20 ps) |
+| search | 22 | 40.2 | tt, 1027 before, 613 after |
+| dac | 17 | 34.8 | tt, 898 at 10 ps, 504 at 20 ps |
+| model | 10 | 30.1 | not run alone |
+| compression | 9 | 27.7 | tt and ss_hot at 300 ns, 1020 for the two |
+| start-up | 18 | 22.8 | tt, 750 at 10 ps, 388 at 20 ps |
+| noise | 5 | 14.6 | not run alone |
+| gain | 5 | 14.3 | tt at 300 ns, 174 |
+| sense-resistor fault (gain, 4 corners) | 5 | 10.1 | |
+| flow | not given | 4.2 | |
+| core (signoff/lugmix_core.toml) | not given | 2.9 | |
+| CMFB fault | 17 (start-up, 4 corners) | 0.5 (cmfb, 4 corners) | |
+| supply, cmfb, logic and the other faults | not given | 2.0 | supply at tt, 144 before, 41 after |
+| all | about 207 | 399.8 | |
+
+The two machines differ. The benches of commit a63a460, run alone here, took 2.3 to 3.5
+times their share of the 2dab6ef run (gain 174 s against about 75 s a corner, search
+1027 s against about 330 s, dac 898 s against about 255 s), and under CI's load of eight
+runs at once every run here takes about a third more CPU than alone. Every cut bench
+costs 40 to 70 % less than before on this machine, but the printed total misses the budget
+of 110 CPU-minutes and 30 minutes of wall time, so the budget stands in `signoff/pending`.
+Three attempts are recorded above: the 20 ps step and the idle-time cuts on every bench
+whose figures are levels, the system bench on 20 ps, and trim at 40 ps, which was dropped
+because it moved the residual offset by 0.07 mV. Trim is now 38 % of the total, at about
+3.4 CPU-minutes a Monte Carlo sample under load. The next candidates are a search that runs
+its six steps as one transient from one operating point, and the sense-resistor fault on
+the core's own bench, which takes 45 s a corner.
+
+## Start-up slower at ss_hot and ff_cold with the new DAC feed
+
+In the CI run of commit 1a3a3c2 the start-up time reads 339 ns at tt, 443 ns at ff_cold,
+522 ns at ss_cold and 635 ns at ss_hot, against 286 to 535 ns in the run of 2dab6ef. The
+drift over the last 100 ns at ss_hot rose from at most 0.16 mV to 0.46 mV. Every start-up
+row is still met, but startup_time keeps only 45 ns of its 680 ns.
+
+The 20 ps step is not the cause. The start-up bench at 10 ps, `signoff sim
+signoff/lugmix.toml startup --corner ss_hot` and `--corner ff_cold` on the same tree, reads
+634.69 ns and 442.86 ns, the CI figures to the digit. The circuit changes since 2dab6ef are
+the DAC feed, which now draws 24.8 uA from the bias cell's PMOS diode against 4.86 uA
+before, and the redrawn load row. Which of the two slows the common modes has not been
+traced yet. It must be before the power-down mode, whose wake-up time rests on the same
+settling.
