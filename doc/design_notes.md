@@ -757,3 +757,11 @@ the DAC feed, which now draws 24.8 uA from the bias cell's PMOS diode against 4.
 before, and the redrawn load row. Which of the two slows the common modes has not been
 traced yet. It must be before the power-down mode, whose wake-up time rests on the same
 settling.
+
+## The README commands from a fresh clone
+
+`make main` now builds the controller and the core's GDS before the system bench. From a
+fresh clone of commit 5fbddb6, run with an empty HOME and no other environment than PATH
+and the kit's variables, it took 428 s of wall time and 7.1 CPU-minutes, and printed
+gain_db 8.251, code 20 and writeback_offset_mv 0.822 at tt. `make test` is what `.ci/run`
+calls, and its times are in the CI cost section above.
