@@ -95,6 +95,9 @@ BENCH_SOURCES = {
 # transistor benches that also run the controller
 COSIM_BENCHES = {"system", "search"}
 
+# sized in the search bench's own runs, before the controller runs
+NO_COSIM_ROWS = {"search_injection"}
+
 UNITS = {"deg": "°", "um2": "µm²"}
 
 
@@ -355,7 +358,7 @@ def build_rows(loaded):
                 raise DatasheetError(f"{name}: no core netlist in {config['results']}/netlists")
             else:
                 source = transistors or ("extracted core" if config["layout"] else "schematic")
-                if bench in COSIM_BENCHES:
+                if bench in COSIM_BENCHES and name not in NO_COSIM_ROWS:
                     source += ", RTL in d_cosim"
 
             parameter, conditions = PARAMETERS.get(name, (about, ""))

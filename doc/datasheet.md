@@ -117,7 +117,7 @@ Corners:
 | Residual output offset after trim | mismatch | ss_cold and ss_hot, 20 samples each | -1.42 |  | 1.90 | mV | ≤ 6 | extracted core | met |
 | Output offset before trim, code 32 | mismatch | ss_cold and ss_hot, 20 samples each | -15.9 |  | 16.1 | mV | reported | extracted core | stretch, reported |
 | Offset after write-back on TRIM, magnitude | load imbalance injected | tt, ss_cold, ss_hot and ff_cold | 0.186 | 0.822 | 0.822 | mV | ≤ 6 (project) | extracted core, RTL in d_cosim | met |
-| Injected offset against +40 and -40 mV, magnitude | sized at each corner, code 32 | tt, ss_cold, ss_hot and ff_cold | 0.000135 | 0.000135 | 0.00110 | mV | ≤ 0.5 (project) | extracted core, RTL in d_cosim | met |
+| Injected offset against +40 and -40 mV, magnitude | sized at each corner, code 32 | tt, ss_cold, ss_hot and ff_cold | 0.000135 | 0.000135 | 0.00110 | mV | ≤ 0.5 (project) | extracted core | met |
 | TEST_EN to DONE | +40 and -40 mV injected | tt, ss_cold, ss_hot and ff_cold | 7.50 | 7.50 | 7.50 | cycles | ≤ 8 | extracted core, RTL in d_cosim | met |
 | Searched code against the best code | +40 and -40 mV injected | tt, ss_cold, ss_hot and ff_cold | 0 | 0 | 0 | codes | ≤ 1 | extracted core, RTL in d_cosim | met |
 | Comparator input at the CLK fall against its settled value | every search step | tt, ss_cold, ss_hot and ff_cold | 0.000406 | 0.00163 | 0.00946 | mV | ≤ 0.1 (project) | extracted core | met |
