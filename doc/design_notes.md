@@ -733,7 +733,9 @@ recorded in the sections above.
 The two machines differ. The benches of commit a63a460, run alone here, took 2.3 to 3.5
 times their share of the 2dab6ef run (gain 174 s against about 75 s a corner, search
 1027 s against about 330 s, dac 898 s against about 255 s), and under CI's load of eight
-runs at once every run here takes about a third more CPU than alone. Every cut bench
+runs at once a run here takes up to a third more CPU than alone. Scaled by those ratios,
+this run would cost roughly 115 to 170 CPU-minutes on the earlier machine, so the budget
+would likely be missed there too, by less. Every cut bench
 costs 40 to 70 % less than before on this machine, but the printed total misses the budget
 of 110 CPU-minutes and 30 minutes of wall time, so the budget stands in `signoff/pending`.
 Three attempts are recorded above: the 20 ps step and the idle-time cuts on every bench
