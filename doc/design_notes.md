@@ -741,7 +741,9 @@ of 110 CPU-minutes and 30 minutes of wall time, so the budget stands in `signoff
 Three attempts are recorded above: the 20 ps step and the idle-time cuts on every bench
 whose figures are levels, the system bench on 20 ps, and trim at 40 ps, which was dropped
 because it moved the residual offset by 0.07 mV. Trim is now 38 % of the total, at about
-3.4 CPU-minutes a Monte Carlo sample under load. The next candidates are a search that runs
+3.4 CPU-minutes a Monte Carlo sample under load. A second `.ci/run` on a clean clone of commit 18ef67c,
+whose changes since 1a3a3c2 are docs and signoff/pending, took 3347 s and 384.1
+CPU-minutes, ended SIGNOFF PASS on both configurations, and printed the same figures. The next candidates are a search that runs
 its six steps as one transient from one operating point, and the sense-resistor fault on
 the core's own bench, which takes 45 s a corner.
 
