@@ -758,9 +758,12 @@ The 20 ps step is not the cause. The start-up bench at 10 ps, `signoff sim
 signoff/lugmix.toml startup --corner ss_hot` and `--corner ff_cold` on the same tree, reads
 634.69 ns and 442.86 ns, the CI figures to the digit. The circuit changes since 2dab6ef are
 the DAC feed, which now draws 24.8 uA from the bias cell's PMOS diode against 4.86 uA
-before, and the redrawn load row. Which of the two slows the common modes has not been
-traced yet. It must be before the power-down mode, whose wake-up time rests on the same
-settling.
+before, and the redrawn load row. Two runs of the same bench at ss_hot on copies of commit
+dca97e0 separate them. With the bias and DAC cells of a63a460 the start-up reads 534.69 ns
+and the drift 0.161 mV, the old figures. With the old layout script and the new cells it
+reads 634.69 ns and 0.462 mV. The DAC feed is the cause. How the extra feed current slows
+the common modes has not been traced yet, and it must be before the power-down mode, whose
+wake-up time rests on the same settling.
 
 ## The README commands from a fresh clone
 
