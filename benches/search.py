@@ -12,56 +12,18 @@ if str(ROOT) not in sys.path:
 from measure.ngspice import print_figures, simulate  # noqa: E402
 from measure import bench_search  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
+from measure.search_step import CLK_FALL, CLK_RISE, surroundings  # noqa: E402
 
 # the current that made 40 mV at tt, as the first trial at every corner
 TRIAL_CURRENT = 24.7e-6
 TARGET = 40e-3
 
-SIZING_DECK = """* lugmix search bench: offset against injected current, code 32, normal mode
-
-* supplies and references
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-Ibias vdd ibias 50u
-Vcm cmsrc 0 1.15
-Rcm cmsrc vcmref 1k
-
-* LO, 0.3 V peak per side
-Vlop lopsrc 0 sin(0 0.3 2.45G)
-Rlop lopsrc lopb 50
-Clop lopb lop 5p
-Vlon lonsrc 0 sin(0 -0.3 2.45G)
-Rlon lonsrc lonb 50
-Clon lonb lon 5p
-
-* RF terminated
-Rrfp rfpb 0 50
-Crfp rfpb rfp 5p
-Rrfn rfnb 0 50
-Crfn rfnb rfn 5p
-
-* load-current imbalance, as in the search deck
+# code 32 in normal mode with the clock idle, as the surroundings leave it, and a
+# load-current imbalance as in the search deck
+INJECTION = """
 .param iinj=0
 Iinjp vdd outp {iinj/2}
 Iinjn outn 0 {iinj/2}
-
-* code 32, test mode off, clock idle
-Vd5 d5 0 {vdd}
-Vd4 d4 0 0
-Vd3 d3 0 0
-Vd2 d2 0 0
-Vd1 d1 0 0
-Vd0 d0 0 0
-Vclk clksrc 0 0
-Rclk clksrc clk 50
-Vten tensrc 0 0
-Rten tensrc test_en 50
-
-* next stage
-Cbbp bbp 0 2p
-Cbbn bbn 0 2p
-
-X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
 """
 
 TESTER_VVP = ROOT / "build" / "rtl" / "lugmix_tester.vvp"
@@ -80,7 +42,7 @@ def sizing_deck(currents):
     """Every current in its own transient from its own operating point, one raw file each."""
 
     def build(header, netlist, vdd):
-        lines = includes(header, netlist) + [SIZING_DECK, ".control", f"save {bench_search.SIZING_SAVED}"]
+        lines = includes(header, netlist) + [surroundings(CLK_FALL, CLK_RISE), INJECTION, ".control", f"save {bench_search.SIZING_SAVED}"]
         for index, current in enumerate(currents):
             lines += [
                 f"alterparam iinj = {current:.9g}",
