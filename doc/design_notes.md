@@ -772,3 +772,7 @@ fresh clone of commit 5fbddb6, run with an empty HOME and no other environment t
 and the kit's variables, it took 428 s of wall time and 7.1 CPU-minutes, and printed
 gain_db 8.251, code 20 and writeback_offset_mv 0.822 at tt. `make test` is what `.ci/run`
 calls, and its times are in the CI cost section above.
+
+`make main` ran again from a fresh clone of commit 0877088 with an empty HOME. A CI run
+was loading the machine at the same time, so it took 796 s of wall time and 12.5
+CPU-minutes, and it printed the same figures.
