@@ -68,6 +68,10 @@ crossings: deps rtl layout
 	exit $$status
 
 # whole circuit at typical, then the tests and every configuration's sign-off
+# At most four simulations run at once. On the eight-core machines here eight at
+# once cost each about twice the CPU time of one alone, and four about 1.25 times.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+
 .PHONY: main test signoff
 
 main: deps rtl layout
@@ -78,5 +82,5 @@ test: deps rtl pytest signoff
 signoff: deps rtl layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status

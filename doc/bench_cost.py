@@ -3,7 +3,8 @@
 
 Every run folder holds one simulation on one core, so the time from its first file
 to its last is that run's CPU time, give or take the load of the machine. Runs that
-start tools of their own on several cores (the OpenROAD flow) read low.
+start tools of their own on several cores (the OpenROAD flow) read low. Units are
+those seconds over the CPU seconds of the cost reference that .ci/run prints.
 """
 
 import argparse
@@ -59,18 +60,28 @@ def costs(root):
     return [(key, runs[key], minutes[key]) for key, _ in minutes.most_common()]
 
 
+def units(minutes, reference):
+    """Minutes of run time in reference units: seconds over the reference's CPU seconds."""
+    return 60.0 * minutes / reference
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folders", nargs="+", help="signoff output folders, such as build/signoff/lugmix")
+    parser.add_argument("--reference-cpu", type=float, required=True, metavar="SECONDS",
+                        help="CPU seconds of the cost reference (.ci/cost_reference.sp) on this machine")
     options = parser.parse_args(arguments)
+    reference = options.reference_cpu
+    if not (reference >= 1.0 and reference < 1e5):
+        raise ValueError(f"a reference of {reference} CPU seconds is not a run of the cost reference")
     total = 0.0
-    print("| Configuration | Bench | Runs | Minutes |")
-    print("|---|---|---|---|")
+    print("| Configuration | Bench | Runs | Minutes | Units |")
+    print("|---|---|---|---|---|")
     for folder in options.folders:
         for key, count, minutes in costs(folder):
-            print(f"| {pathlib.Path(folder).name} | {key} | {count} | {minutes:.1f} |")
+            print(f"| {pathlib.Path(folder).name} | {key} | {count} | {minutes:.1f} | {units(minutes, reference):.1f} |")
             total += minutes
-    print(f"| all | all | | {total:.1f} |")
+    print(f"| all | all | | {total:.1f} | {units(total, reference):.1f} |")
 
 
 if __name__ == "__main__":
