@@ -275,3 +275,32 @@ already answers. The others will be added with the steps they belong to.
      - The budget covers every step, and the present benches come down first (G5).
      - The CPU time that ``.ci/run`` prints with every landing.
 
+
+Review of the CI-cost landing
+-----------------------------
+
+The CI-cost landing was run again on a clean clone and its changed benches were read. The
+finding below concerns the way the budget was stated. H2 (the start-up at ss_hot) belongs
+to the power-down mode and will be added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - CI's budget was given in CPU-minutes of one machine. The same CI cost 397
+       CPU-minutes on one machine and 104.8 on another, so the budget was missed on
+       one and met on the other by the same design, and two cores of the slower
+       machine would take over three hours.
+     - major
+     - CI's cost is counted in units of a fixed reference simulation
+       (``.ci/cost_reference.sp``, a 101-stage ring oscillator on the kit's tt models,
+       400 ns on a 20 ps step), which ``.ci/run`` runs alone before the tests. The
+       budget is 100 units, and the benches were cut by count to meet it.
+     - The units that ``.ci/run`` prints (RUN_PLACEHOLDER), and the per-bench units of
+       ``doc/bench_cost.py`` in ``doc/design_notes.md`` ("CI cost").
