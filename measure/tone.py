@@ -31,3 +31,50 @@ def tone_fit(t, v, freq, t_start, periods):
     amplitude = float(np.hypot(in_phase, quadrature))
     phase = float(np.arctan2(-quadrature, in_phase))
     return amplitude, phase, float(dc)
+
+
+# Beyond this the window is too short to tell the tone from the dc and harmonic terms.
+# A fundamental alone reaches it at about 25 ns of a 5 MHz period.
+MAX_CONDITION = 100.0
+
+
+def tone_fit_part(t, v, freq, t_start, width, harmonics=()):
+    """Fit a tone of known frequency over a window that may be shorter than its period.
+
+    The fit is dc + amplitude * cos(2 pi freq t + phase), plus a cosine and sine at each
+    multiple of freq in harmonics, so that a distorted tone does not leak into the
+    fundamental. Over half a period the odd harmonics are orthogonal to one another, so
+    a compressed differential tone fits well there. Ripple that is not whole in the
+    window leaks in, multiplied by the fit's condition number, which is therefore
+    bounded. Returns the fundamental's amplitude and phase and the dc, as tone_fit.
+    """
+    t, v = waveform(t, v)
+    if not (np.isfinite(freq) and freq > 0):
+        raise ValueError(f"frequency must be positive, not {freq!r}")
+    if not (np.isfinite(width) and width > 0):
+        raise ValueError(f"window width must be positive, not {width!r}")
+    orders = [1] + [int(order) for order in harmonics]
+    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
+        raise ValueError(f"harmonics must be distinct whole multiples above 1, not {harmonics!r}")
+    window(t, t_start, t_start + width, width)
+
+    inside = np.count_nonzero((t >= t_start) & (t <= t_start + width))
+    count = max(4096, 4 * inside)
+    grid = t_start + width * np.arange(count) / count
+    samples = np.interp(grid, t, v)
+
+    columns = [np.ones(count)]
+    for order in orders:
+        angle = 2.0 * np.pi * order * freq * grid
+        columns += [np.cos(angle), np.sin(angle)]
+    basis = np.column_stack(columns)
+    condition = np.linalg.cond(basis / np.linalg.norm(basis, axis=0))
+    if condition > MAX_CONDITION:
+        raise ValueError(
+            f"a {width:.3g} s window is too short to fit {freq:.6g} Hz with "
+            f"{len(orders) - 1} harmonics (condition {condition:.3g})"
+        )
+    (dc, in_phase, quadrature, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    amplitude = float(np.hypot(in_phase, quadrature))
+    phase = float(np.arctan2(-quadrature, in_phase))
+    return amplitude, phase, float(dc)
