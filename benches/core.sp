@@ -39,7 +39,7 @@ X1 vdd vss rfp rfn lop lon outp outn cms cmc vbtail vbp lugmix_core
 
 .save v(rfp) v(rfn) v(outp) v(outn) i(vvdd)
 .control
-tran 10p 250n 0 10p
+tran 10p 80n 0 10p
 write core.raw
 .endc
 .end

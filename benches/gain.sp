@@ -42,7 +42,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(rfp) v(rfn) v(bbp) v(bbn)
 .control
-tran 10p 250n 0 10p
+tran 10p 80n 0 10p
 write gain.raw
 .endc
 .end

@@ -50,7 +50,8 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(rfpsrc) v(rfnsrc) v(bbp) v(bbn)
 .control
-tran 10p 250n 0 10p
+* A 20 ps step reads the gain about 0.06 dB high, 0.06 dB off the noise figure.
+tran 20p 80n 0 20p
 write noise.raw
 set appendwrite
 alterparam run=0

@@ -6,33 +6,31 @@ import os
 import numpy as np
 
 from measure._checks import waveform, window
+from measure.bench_gain import FIT_START, FIT_WIDTH
 from measure.raw import read_raw
-from measure.signals import IF_HZ, RF_HZ
-from measure.tone import tone_fit
+from measure.signals import IF_HZ, LO_HZ, RF_HZ
+from measure.tone import tone_fit, tone_fit_part
 
-# The outputs have settled 50 ns after the operating point.
-START = 50e-9
-IF_PERIODS = 1
-RF_PERIODS = 491
+# 98 LO periods
+MEAN_WIDTH = 98 / LO_HZ
 
 
-def core_gain(waves, start=START):
-    """Ratio of the differential output amplitude at IF to the differential RF pin amplitude."""
+def core_gain(waves, start=FIT_START, width=FIT_WIDTH):
+    """Ratio of the differential output amplitude at IF to the differential RF pin amplitude, fitted as the gain bench does."""
     time = waves["time"]
     rf = waves["v(rfp)"] - waves["v(rfn)"]
     output = waves["v(outp)"] - waves["v(outn)"]
-    rf_amplitude = tone_fit(time, rf, RF_HZ, start, RF_PERIODS)[0]
-    if_amplitude = tone_fit(time, output, IF_HZ, start, IF_PERIODS)[0]
+    rf_amplitude = tone_fit(time, rf, RF_HZ, start, math.floor(width * RF_HZ))[0]
+    if_amplitude = tone_fit_part(time, output, IF_HZ, start, width)[0]
     if rf_amplitude <= 0:
         raise ValueError("no RF tone at the pins")
     return if_amplitude / rf_amplitude
 
 
-def window_mean(time, value, start=START, periods=IF_PERIODS):
-    """Mean of a waveform over whole IF periods from start."""
+def window_mean(time, value, start=FIT_START, width=MEAN_WIDTH):
+    """Mean of a waveform over a window from start."""
     time, value = waveform(time, value)
-    width = periods / IF_HZ
-    window(time, start, start + width, 1.0 / IF_HZ)
+    window(time, start, start + width, width)
     grid = start + width * np.arange(4096) / 4096
     return float(np.mean(np.interp(grid, time, value)))
 

@@ -5,7 +5,7 @@ import os
 
 from measure.raw import read_raw
 from measure.signals import IF_HZ, RF_HZ
-from measure.tone import tone_fit
+from measure.tone import tone_fit, tone_fit_part
 
 # The baseband has settled 50 ns after the operating point. From 40 to 60 ns the gain
 # moves by less than 0.001 dB at tt, ss_cold and ss_hot.
@@ -13,14 +13,29 @@ START = 50e-9
 IF_PERIODS = 1
 RF_PERIODS = 491
 
+# The gain bench fits 40 ns, a fifth of the IF period, from 40 ns. Against one whole
+# period from 50 ns it reads 0.005 to 0.009 dB low at tt and ff_cold, mostly because
+# the RF pin amplitude beats by 0.007 dB with the LO leaking onto the pins.
+FIT_START = 40e-9
+FIT_WIDTH = 40e-9
 
-def conversion_gain(waves, start=START):
-    """Ratio of the baseband amplitude at IF to the differential RF pin amplitude."""
+
+def conversion_gain(waves, start=START, width=None, harmonics=()):
+    """Ratio of the baseband amplitude at IF to the differential RF pin amplitude.
+
+    By default both tones are fitted over whole periods from start. With a width, the
+    IF tone is fitted over that window alone, with the IF harmonics given, and the RF
+    tone over the whole RF periods inside it.
+    """
     time = waves["time"]
     rf = waves["v(rfp)"] - waves["v(rfn)"]
     baseband = waves["v(bbp)"] - waves["v(bbn)"]
-    rf_amplitude = tone_fit(time, rf, RF_HZ, start, RF_PERIODS)[0]
-    if_amplitude = tone_fit(time, baseband, IF_HZ, start, IF_PERIODS)[0]
+    if width is None:
+        rf_amplitude = tone_fit(time, rf, RF_HZ, start, RF_PERIODS)[0]
+        if_amplitude = tone_fit(time, baseband, IF_HZ, start, IF_PERIODS)[0]
+    else:
+        rf_amplitude = tone_fit(time, rf, RF_HZ, start, math.floor(width * RF_HZ))[0]
+        if_amplitude = tone_fit_part(time, baseband, IF_HZ, start, width, harmonics)[0]
     if rf_amplitude <= 0:
         raise ValueError("no RF tone at the pins")
     return if_amplitude / rf_amplitude
@@ -28,4 +43,4 @@ def conversion_gain(waves, start=START):
 
 def figures(run_dir):
     waves = read_raw(os.path.join(run_dir, "gain.raw"))
-    return {"gain_db": 20.0 * math.log10(conversion_gain(waves))}
+    return {"gain_db": 20.0 * math.log10(conversion_gain(waves, FIT_START, FIT_WIDTH))}

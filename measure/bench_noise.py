@@ -5,22 +5,22 @@ import os
 
 import numpy as np
 
-from measure.bench_gain import IF_PERIODS, RF_PERIODS, START
+from measure.bench_gain import FIT_START, FIT_WIDTH
 from measure.noise import dsb_noise_figure
 from measure.raw import read_raw_plots
 from measure.signals import IF_HZ, RF_HZ
-from measure.tone import tone_fit
+from measure.tone import tone_fit, tone_fit_part
 
 
-def source_gain(waves):
-    """Conversion gain from the differential source EMF to the baseband output."""
+def source_gain(waves, start=FIT_START, width=FIT_WIDTH):
+    """Conversion gain from the differential source EMF to the baseband output, fitted as the gain bench does."""
     time = waves["time"]
     source = waves["v(rfpsrc)"] - waves["v(rfnsrc)"]
     baseband = waves["v(bbp)"] - waves["v(bbn)"]
-    source_amplitude = tone_fit(time, source, RF_HZ, START, RF_PERIODS)[0]
+    source_amplitude = tone_fit(time, source, RF_HZ, start, math.floor(width * RF_HZ))[0]
     if source_amplitude <= 0:
         raise ValueError("no RF tone at the source")
-    return tone_fit(time, baseband, IF_HZ, START, IF_PERIODS)[0] / source_amplitude
+    return tone_fit_part(time, baseband, IF_HZ, start, width)[0] / source_amplitude
 
 
 def spot_density(plot):
