@@ -16,12 +16,16 @@ Vlon lonsrc 0 sin(0 -0.3 2.45G)
 Rlon lonsrc lonb 50
 Clon lonb lon 5p
 
-* RF at -40 dBm available, then -12 dBm (0.225 V peak differential EMF)
-.param rf_amp=8.94m
-Vrfp rfpsrc 0 sin(0 {rf_amp/2} 2.455G)
+* RF at -40 dBm available, then -12 dBm (0.225 V peak differential EMF) from
+* t_step. The second source in each leg adds the difference, starting on a whole RF
+* period so that the tone keeps its phase.
+.param rf_amp=8.94m rf_large=0.225 t_step={197/2.455G}
+Vrfp rfpsrc rfpstep sin(0 {rf_amp/2} 2.455G)
+Vrfp2 rfpstep 0 sin(0 {(rf_large-rf_amp)/2} 2.455G {t_step})
 Rrfp rfpsrc rfpb 50
 Crfp rfpb rfp 5p
-Vrfn rfnsrc 0 sin(0 {-rf_amp/2} 2.455G)
+Vrfn rfnsrc rfnstep sin(0 {-rf_amp/2} 2.455G)
+Vrfn2 rfnstep 0 sin(0 {-(rf_large-rf_amp)/2} 2.455G {t_step})
 Rrfn rfnsrc rfnb 50
 Crfn rfnb rfn 5p
 
@@ -41,14 +45,9 @@ Cbbn bbn 0 2p
 
 X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
 
-.save v(rfp) v(rfn) v(bbp) v(bbn) v(outp)
+.save v(rfp) v(rfn) v(bbp) v(bbn) v(outp) v(outn)
 .control
-tran 10p 250n 0 10p
-write compression.raw
-alterparam rf_amp=0.225
-reset
-tran 10p 250n 0 10p
-set appendwrite
+tran 10p 205n 0 10p
 write compression.raw
 .endc
 .end

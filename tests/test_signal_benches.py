@@ -43,7 +43,7 @@ def write_raw(path, plots):
             handle.write(block.astype("<f8").tobytes())
 
 
-def mixer_waves(gain, rf_amplitude=8.9e-3, offset=0.02, ripple=5e-3):
+def mixer_waves(gain, rf_amplitude=8.9e-3, offset=0.02, ripple=1e-3):
     time = np.arange(0.0, 300e-9 + 1e-15, 4e-12)
     rf = rf_amplitude * np.sin(2 * np.pi * RF_HZ * time)
     baseband = gain * rf_amplitude * np.cos(2 * np.pi * IF_HZ * time + 0.3)
@@ -63,14 +63,48 @@ def test_gain_known_tone(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
 
 
+def stepped_waves(small, large, clipping=0.02):
+    """The compression bench's run: -40 dBm, then -12 dBm from the step, each with its own gain."""
+    waves = mixer_waves(small)
+    time = waves["time"]
+    after = time >= bench_compression.STEP_TIME
+    rf = np.where(after, 0.225, 8.94e-3) * np.sin(2 * np.pi * RF_HZ * time)
+    phase = 2 * np.pi * IF_HZ * time + 0.3
+    tone = np.where(after, large * 0.225, small * 8.94e-3) * np.cos(phase)
+    tone += np.where(after, -clipping * large * 0.225, 0.0) * np.cos(3 * phase)
+    baseband = 0.02 + tone + 1e-3 * np.sin(2 * np.pi * 2 * LO_HZ * time)
+    waves.update({
+        "v(rfp)": 0.9 + rf / 2, "v(rfn)": 0.9 - rf / 2,
+        "v(bbp)": 0.5 + baseband / 2, "v(bbn)": 0.5 - baseband / 2,
+        "v(outp)": 1.15 + baseband / 2, "v(outn)": 1.15 - baseband / 2,
+    })
+    return waves
+
+
 @pytest.mark.parametrize("small, large", [(2.5, 2.2), (2.2, 2.5)])
 def test_compression_drop_is_signed(tmp_path, small, large):
-    write_raw(tmp_path / "compression.raw", [mixer_waves(small), mixer_waves(large, rf_amplitude=0.225)])
+    write_raw(tmp_path / "compression.raw", [stepped_waves(small, large)])
     figures = bench_compression.figures(str(tmp_path))
+    assert figures["gain_small_db"] == pytest.approx(20 * math.log10(small), abs=0.01)
+    assert figures["gain_large_db"] == pytest.approx(20 * math.log10(large), abs=0.005)
     assert figures["drop_db"] == pytest.approx(20 * math.log10(small / large), abs=0.01)
-    swing = large * 0.225 / 2
-    assert figures["vout_max"] == pytest.approx(1.15 + 0.02 / 2 + swing, abs=0.01)
-    assert figures["vout_min"] == pytest.approx(1.15 + 0.02 / 2 - swing, abs=0.01)
+    peak = large * 0.225 * (1 - 0.02) / 2
+    assert figures["vout_max"] == pytest.approx(1.15 + 0.02 / 2 + peak, abs=0.003)
+    assert figures["vout_min"] == pytest.approx(1.15 + 0.02 / 2 - peak, abs=0.003)
+
+
+def test_compression_before_the_step_is_not_the_large_level(tmp_path):
+    waves = stepped_waves(2.5, 2.2)
+    keep = waves["time"] < bench_compression.LARGE_START + 50e-9
+    write_raw(tmp_path / "compression.raw", [{name: vector[keep] for name, vector in waves.items()}])
+    with pytest.raises(ValueError, match="not inside"):
+        bench_compression.figures(str(tmp_path))
+
+
+def test_compression_two_runs_fail(tmp_path):
+    write_raw(tmp_path / "compression.raw", [stepped_waves(2.5, 2.2), stepped_waves(2.5, 2.2)])
+    with pytest.raises(ValueError, match="2 plots"):
+        bench_compression.figures(str(tmp_path))
 
 
 def probe_runs(loop_gains, freq):
@@ -184,7 +218,7 @@ def test_noise_figure(tmp_path):
 
 BENCHES = [
     (bench_gain, "gain.raw", lambda: [mixer_waves(2.5)]),
-    (bench_compression, "compression.raw", lambda: [mixer_waves(2.5), mixer_waves(2.2)]),
+    (bench_compression, "compression.raw", lambda: [stepped_waves(2.5, 2.2)]),
     (bench_supply, "supply.raw", lambda: [{"time": np.linspace(0, 150e-9, 3001),
                                             "i(vvdd)": np.full(3001, -2.5e-3)}]),
 ]
@@ -214,7 +248,7 @@ def test_missing_raw_fails_for_ac_benches(tmp_path, module, name):
 
 def test_short_run_fails(tmp_path):
     waves = mixer_waves(2.5)
-    keep = waves["time"] <= 200e-9
+    keep = waves["time"] <= bench_gain.FIT_START + bench_gain.FIT_WIDTH - 5e-9
     write_raw(tmp_path / "gain.raw", [{name: vector[keep] for name, vector in waves.items()}])
     with pytest.raises(ValueError, match="window"):
         bench_gain.figures(str(tmp_path))
