@@ -24,14 +24,14 @@ Vrfn rfnsrc 0 0
 Rrfn rfnsrc rfnb 50
 Crfn rfnb rfn 5p
 
-* code counter, 15 ns a code from 65 ns on
+* code counter, 12 ns a code from 62 ns on
 * Code 0 also holds the first 50 ns, while the output settles from the operating point.
-Vd0 d0 0 pulse(0 {vdd} 65n 100p 100p 14.9n 30n)
-Vd1 d1 0 pulse(0 {vdd} 80n 100p 100p 29.9n 60n)
-Vd2 d2 0 pulse(0 {vdd} 110n 100p 100p 59.9n 120n)
-Vd3 d3 0 pulse(0 {vdd} 170n 100p 100p 119.9n 240n)
-Vd4 d4 0 pulse(0 {vdd} 290n 100p 100p 239.9n 480n)
-Vd5 d5 0 pulse(0 {vdd} 530n 100p 100p 479.9n 960n)
+Vd0 d0 0 pulse(0 {vdd} 62n 100p 100p 11.9n 24n)
+Vd1 d1 0 pulse(0 {vdd} 74n 100p 100p 23.9n 48n)
+Vd2 d2 0 pulse(0 {vdd} 98n 100p 100p 47.9n 96n)
+Vd3 d3 0 pulse(0 {vdd} 146n 100p 100p 95.9n 192n)
+Vd4 d4 0 pulse(0 {vdd} 242n 100p 100p 191.9n 384n)
+Vd5 d5 0 pulse(0 {vdd} 434n 100p 100p 383.9n 768n)
 
 * test mode off
 Vclk clk 0 0
@@ -45,7 +45,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(bbp) v(bbn)
 .control
-tran 10p 1010n 0 20p
+tran 10p 818n 0 40p
 write dac.raw
 .endc
 .end

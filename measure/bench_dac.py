@@ -9,12 +9,13 @@ from measure.raw import read_raw
 from measure.signals import LO_PERIOD
 
 # must match the code counter in benches/dac.sp
-FIRST_END = 65e-9
-SLOT = 15e-9
+FIRST_END = 62e-9
+SLOT = 12e-9
 CODES = 64
 
-# The last 12 LO periods (4.9 ns) of each slot, after about three output time constants.
-PERIODS = 12
+# The last 4 LO periods (1.6 ns) of each slot. The 31 to 32 carry settles slowest, and
+# this window reads it within 0.01 mV of its value at the end of a 15 ns slot.
+PERIODS = 4
 
 # Major carries, where the step depends on how well the upper bits match the lower ones.
 CARRIES = (7, 15, 23, 31, 39, 47, 55)
