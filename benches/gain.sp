@@ -42,7 +42,8 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(rfp) v(rfn) v(bbp) v(bbn)
 .control
-tran 10p 80n 0 10p
+* A 20 ps step reads the gain about 0.06 dB above a 10 ps one.
+tran 20p 80n 0 20p
 write gain.raw
 .endc
 .end

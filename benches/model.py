@@ -3,6 +3,7 @@
 
 import math
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -13,7 +14,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import model  # noqa: E402
-from measure.bench_gain import conversion_gain  # noqa: E402
+from measure.bench_gain import FIT_START, FIT_WIDTH, conversion_gain  # noqa: E402
 from measure.ngspice import print_figures, simulate  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.signals import IF_HZ, LO_HZ, RF_HZ  # noqa: E402
@@ -329,17 +330,23 @@ def buffer_figures(run_dir):
 
 
 def chain_deck(header, netlist, vdd):
-    """The gain bench's own deck, with the corner and the cells included."""
+    """The gain bench's own deck, with the corner and the cells included, on a 10 ps step."""
     text = (ROOT / "benches" / "gain.sp").read_text()
     cells = ".include $ROOT/cells/lugmix.spice"
     if cells not in text:
         raise ModelError("benches/gain.sp no longer includes the top cell as expected")
     replacement = "\n".join(includes(header, netlist) + [f".include {ROOT / 'cells' / 'lugmix.spice'}"])
-    return text.replace(cells, replacement)
+
+    # The gain bench runs on 20 ps, which reads the gain 0.06 dB high. The block runs
+    # stay on 10 ps, so the chain must too, or the error would move with the step.
+    tran = re.compile(r"^tran 20p (\S+) 0 20p$", re.M)
+    if len(tran.findall(text)) != 1:
+        raise ModelError("benches/gain.sp no longer has one tran on a 20 ps step")
+    return tran.sub(r"tran 10p \1 0 10p", text.replace(cells, replacement))
 
 
 def chain_gain(run_dir):
-    return conversion_gain(read_raw(run_dir / "gain.raw"))
+    return conversion_gain(read_raw(run_dir / "gain.raw"), FIT_START, FIT_WIDTH)
 
 
 def run_model(run_dir, params):
