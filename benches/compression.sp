@@ -47,7 +47,8 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(rfp) v(rfn) v(bbp) v(bbn) v(outp) v(outn)
 .control
-tran 10p 205n 0 10p
+* A 20 ps step raises both gains by about 0.06 dB, and the drop by less than 0.01 dB.
+tran 20p 205n 0 20p
 write compression.raw
 .endc
 .end
