@@ -415,3 +415,27 @@ def test_bench_without_its_netlist_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "missing" in result.stderr
     assert "gain_error_db" not in result.stdout
+
+
+def test_chain_runs_the_gain_bench_on_10_ps(tmp_path):
+    from benches import model as bench
+
+    deck = bench.chain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
+    gain = (ROOT / "benches" / "gain.sp").read_text()
+    tran = [line for line in deck.splitlines() if line.startswith("tran")]
+    assert tran == ["tran 10p 80n 0 10p"]
+    assert "tran 20p 80n 0 20p" in gain
+    assert f".include {tmp_path / 'header.spice'}" in deck
+    assert "$ROOT" not in deck
+
+
+def test_chain_without_a_20_ps_tran_fails(tmp_path, monkeypatch):
+    from benches import model as bench
+
+    fake = tmp_path / "benches"
+    fake.mkdir()
+    text = (ROOT / "benches" / "gain.sp").read_text().replace("tran 20p 80n 0 20p", "tran 10p 80n 0 10p")
+    (fake / "gain.sp").write_text(text)
+    monkeypatch.setattr(bench, "ROOT", tmp_path)
+    with pytest.raises(bench.ModelError, match="20 ps"):
+        bench.chain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
