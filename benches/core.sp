@@ -39,7 +39,8 @@ X1 vdd vss rfp rfn lop lon outp outn cms cmc vbtail vbp lugmix_core
 
 .save v(rfp) v(rfn) v(outp) v(outn) i(vvdd)
 .control
-tran 10p 80n 0 10p
+* A 20 ps step reads the gain about 0.06 dB above a 10 ps one.
+tran 20p 80n 0 20p
 write core.raw
 .endc
 .end
