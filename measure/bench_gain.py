@@ -14,8 +14,8 @@ IF_PERIODS = 1
 RF_PERIODS = 491
 
 # The gain bench fits 40 ns, a fifth of the IF period, from 40 ns. Against one whole
-# period from 50 ns it reads 0.005 to 0.009 dB low at tt and ff_cold, mostly because
-# the RF pin amplitude beats by 0.007 dB with the LO leaking onto the pins.
+# period from 50 ns it reads 0.006 to 0.007 dB low at tt and ff_cold, mostly because
+# the RF pin amplitude itself wanders by about 0.007 dB over an IF period.
 FIT_START = 40e-9
 FIT_WIDTH = 40e-9
 
