@@ -17,8 +17,10 @@ STEP_TIME = 197 / 2.455e9
 # and ss_hot, and 10 ns after it still 0.03 to 0.04 dB off.
 LARGE_START = 105e-9
 
-# Half an IF period, over which the odd harmonics of the clipped tone are orthogonal
-# to one another. Up to the 7th they move the gain by 0.06 dB at tt if left out.
+# Half an IF period, fitted with the odd harmonics of the clipped tone. On the 10 ps
+# runs of 250 ns, such a fit reads the -12 dBm gain within 0.008 dB of the whole-period
+# fit at tt and ss_hot wherever the window falls, and without the harmonics up to
+# 0.05 and 0.15 dB off.
 LARGE_WIDTH = 0.5 / IF_HZ
 LARGE_HARMONICS = (3, 5, 7)
 

@@ -13,9 +13,12 @@ START = 50e-9
 IF_PERIODS = 1
 RF_PERIODS = 491
 
-# The gain bench fits 40 ns, a fifth of the IF period, from 40 ns. Against one whole
-# period from 50 ns it reads 0.006 to 0.007 dB low at tt and ff_cold, mostly because
-# the RF pin amplitude itself wanders by about 0.007 dB over an IF period.
+# The gain bench fits its IF tone over 40 ns from 40 ns, a fifth of the 200 ns IF
+# period, so that the transient can stop at 80 ns rather than 250 ns. Fitted on the
+# same 10 ps runs, this reads 0.007 dB below the whole-period fit from 50 ns at tt and
+# 0.006 dB below at ff_cold. About 0.004 dB of that is LO leaking onto the RF pins,
+# which only whole periods of the 5 MHz beat cancel, and the rest the baseband's last
+# settling. tone_fit_part refuses a window too short to resolve the tone.
 FIT_START = 40e-9
 FIT_WIDTH = 40e-9
 
@@ -23,9 +26,9 @@ FIT_WIDTH = 40e-9
 def conversion_gain(waves, start=START, width=None, harmonics=()):
     """Ratio of the baseband amplitude at IF to the differential RF pin amplitude.
 
-    By default both tones are fitted over whole periods from start. With a width, the
-    IF tone is fitted over that window alone, with the IF harmonics given, and the RF
-    tone over the whole RF periods inside it.
+    By default both tones are fitted over whole periods from start. Given a width, the
+    IF tone is fitted over that window with the IF harmonics listed, and the RF tone
+    over the whole RF periods inside it.
     """
     time = waves["time"]
     rf = waves["v(rfp)"] - waves["v(rfn)"]

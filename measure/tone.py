@@ -33,20 +33,20 @@ def tone_fit(t, v, freq, t_start, periods):
     return amplitude, phase, float(dc)
 
 
-# Beyond this the window is too short to tell the tone from the dc and harmonic terms.
-# A fundamental alone reaches it at about 25 ns of a 5 MHz period.
+# Anything left in the window that the fit does not model (ripple, settling, a
+# harmonic left out) reaches the amplitude multiplied by about the condition number of
+# the fit's normalised basis. A fundamental alone reaches 100 at 25 ns of a 5 MHz
+# period, and is at 35 over the gain bench's 40 ns.
 MAX_CONDITION = 100.0
 
 
 def tone_fit_part(t, v, freq, t_start, width, harmonics=()):
     """Fit a tone of known frequency over a window that may be shorter than its period.
 
-    The fit is dc + amplitude * cos(2 pi freq t + phase), plus a cosine and sine at each
-    multiple of freq in harmonics, so that a distorted tone does not leak into the
-    fundamental. Over half a period the odd harmonics are orthogonal to one another, so
-    a compressed differential tone fits well there. Ripple that is not whole in the
-    window leaks in, multiplied by the fit's condition number, which is therefore
-    bounded. Returns the fundamental's amplitude and phase and the dc, as tone_fit.
+    The model is dc + amplitude * cos(2 pi freq t + phase), plus a cosine and a sine at
+    each multiple of freq listed in harmonics. Returns amplitude, phase and dc as
+    tone_fit does, and refuses a window whose basis is worse conditioned than
+    MAX_CONDITION.
     """
     t, v = waveform(t, v)
     if not (np.isfinite(freq) and freq > 0):
