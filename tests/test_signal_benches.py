@@ -63,6 +63,21 @@ def test_gain_known_tone(tmp_path):
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
 
 
+def test_gain_default_fits_whole_periods():
+    waves = mixer_waves(2.5)
+    assert bench_gain.conversion_gain(waves, start=60e-9) == pytest.approx(2.5, rel=1e-3)
+    short = {name: vector[waves["time"] <= 200e-9] for name, vector in waves.items()}
+    with pytest.raises(ValueError, match="not inside"):
+        bench_gain.conversion_gain(short, start=60e-9)
+    assert bench_gain.conversion_gain(short, 60e-9, 40e-9) == pytest.approx(2.5, rel=2e-3)
+
+
+@pytest.mark.parametrize("gain", [1.25, 5.0])
+def test_gain_part_window_follows_the_gain(gain):
+    ratio = bench_gain.conversion_gain(mixer_waves(gain), bench_gain.FIT_START, bench_gain.FIT_WIDTH)
+    assert ratio == pytest.approx(gain, rel=2e-3)
+
+
 def stepped_waves(small, large, clipping=0.02):
     """The compression bench's run: -40 dBm, then -12 dBm from the step, each with its own gain."""
     waves = mixer_waves(small)
