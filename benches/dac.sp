@@ -26,12 +26,14 @@ Crfn rfnb rfn 5p
 
 * code counter, 12 ns a code from 62 ns on
 * Code 0 also holds the first 50 ns, while the output settles from the operating point.
+* Each bit switches 7 ps after the one below it. With the edges of a carry together,
+* the 40 ps step stopped at ss_hot on a timestep too small at the 7 to 8 carry.
 Vd0 d0 0 pulse(0 {vdd} 62n 100p 100p 11.9n 24n)
-Vd1 d1 0 pulse(0 {vdd} 74n 100p 100p 23.9n 48n)
-Vd2 d2 0 pulse(0 {vdd} 98n 100p 100p 47.9n 96n)
-Vd3 d3 0 pulse(0 {vdd} 146n 100p 100p 95.9n 192n)
-Vd4 d4 0 pulse(0 {vdd} 242n 100p 100p 191.9n 384n)
-Vd5 d5 0 pulse(0 {vdd} 434n 100p 100p 383.9n 768n)
+Vd1 d1 0 pulse(0 {vdd} 74.007n 100p 100p 23.9n 48n)
+Vd2 d2 0 pulse(0 {vdd} 98.014n 100p 100p 47.9n 96n)
+Vd3 d3 0 pulse(0 {vdd} 146.021n 100p 100p 95.9n 192n)
+Vd4 d4 0 pulse(0 {vdd} 242.028n 100p 100p 191.9n 384n)
+Vd5 d5 0 pulse(0 {vdd} 434.035n 100p 100p 383.9n 768n)
 
 * test mode off
 Vclk clk 0 0

@@ -1,3 +1,6 @@
+import pathlib
+import re
+
 import numpy as np
 import pytest
 
@@ -75,3 +78,17 @@ def test_short_run_fails(tmp_path):
 def test_wrong_code_count():
     with pytest.raises(ValueError, match="64"):
         bench_dac.dac_figures(np.zeros(63))
+
+
+def test_deck_counts_codes_as_the_reader_expects():
+    deck = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "dac.sp").read_text()
+    found = re.findall(r"^Vd(\d) d\d 0 pulse\(0 \{vdd\} (\S+)n 100p 100p \S+n (\S+)n\)$", deck, re.M)
+    pulses = {bit: (delay, period) for bit, delay, period in found}
+    assert sorted(pulses) == [str(bit) for bit in range(6)]
+    starts = []
+    for bit in range(6):
+        delay, period = (float(value) * 1e-9 for value in pulses[str(bit)])
+        assert period == pytest.approx(2 * bench_dac.SLOT * 2**bit, abs=1e-15)
+        assert delay - bit * 7e-12 == pytest.approx(bench_dac.FIRST_END + bench_dac.SLOT * (2**bit - 1), abs=1e-15)
+        starts.append(delay)
+    assert len(set(starts)) == 6
