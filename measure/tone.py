@@ -1,4 +1,4 @@
-"""Least-squares fit of one tone over whole periods."""
+"""Least-squares fits of one tone, over whole periods or over part of one."""
 
 import numpy as np
 
