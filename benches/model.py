@@ -18,7 +18,7 @@ from measure.bench_gain import FIT_START, FIT_WIDTH, conversion_gain  # noqa: E4
 from measure.ngspice import print_figures, simulate  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.signals import IF_HZ, LO_HZ, RF_HZ  # noqa: E402
-from measure.tone import tone_fit, tone_fit_part  # noqa: E402
+from measure.tone import tone_fit  # noqa: E402
 
 # load run: a differential test current at a frequency whole in LO periods
 TEST_HZ = 25e6
@@ -45,12 +45,6 @@ TWO_TONE_DBM = -25.0
 SWEEP_FIRST = -40.0
 SWEEP_STEP = 1.0
 SWEEP_LAST = 10.0
-
-# Each sweep level is fitted over half an IF period with the odd harmonics of the
-# compressed tone. Against a whole period this moves the sweep's gains by at most
-# 0.02 dB (at +7 dBm) and p1db by 0.01 dB at tt, and halves the sweep's run time.
-SWEEP_WIDTH = 0.5 / IF_HZ
-SWEEP_HARMONICS = (3, 5, 7)
 
 MODEL_SOURCES = [ROOT / "model" / "lugmix_mixer.sv", ROOT / "benches" / "model_tb.sv"]
 
@@ -378,7 +372,7 @@ def run_model(run_dir, params):
     runs = {
         "tone": [f"+dbm={TONE_DBM}"],
         "twotone": [f"+dbm={TWO_TONE_DBM}"],
-        "sweep": [f"+first={SWEEP_FIRST}", f"+last={SWEEP_LAST}", f"+step={SWEEP_STEP}", f"+window={SWEEP_WIDTH:.6g}"],
+        "sweep": [f"+first={SWEEP_FIRST}", f"+last={SWEEP_LAST}", f"+step={SWEEP_STEP}"],
     }
     for mode, arguments in runs.items():
         run_tool(["vvp", "-n", str(build), f"+mode={mode}", f"+out=model_{mode}.txt"] + arguments, run_dir, mode)
@@ -403,11 +397,6 @@ def load_columns(path, columns):
     return data
 
 
-def sweep_amplitude(rows):
-    """IF amplitude of one sweep level from its rows of level, time and output."""
-    return tone_fit_part(rows[:, 1], rows[:, 2], IF_HZ, 0.0, SWEEP_WIDTH, SWEEP_HARMONICS)[0]
-
-
 def model_figures(run_dir, pin_ratio):
     tone = load_columns(run_dir / "model_tone.txt", 3)
     gain = model.model_gain(tone[:, 0], tone[:, 1], tone[:, 2])
@@ -426,7 +415,7 @@ def model_figures(run_dir, pin_ratio):
     gains = []
     for level in levels:
         rows = sweep[np.isclose(sweep[:, 0], level, atol=1e-6)]
-        amplitude = sweep_amplitude(rows)
+        amplitude = tone_fit(rows[:, 1], rows[:, 2], IF_HZ, 0.0, 1)[0]
         gains.append(20 * math.log10(amplitude / (pin_ratio * model.emf_amplitude(level))))
     return gain, iip3, levels, np.array(gains)
 

@@ -101,11 +101,12 @@ module model_tb;
       end
 
     end else if (mode == "sweep") begin
-      // one tone a level, each settled and then written for the window given
+      // one tone a level, each settled and then one IF period long
       if (!$value$plusargs("first=%f", first_dbm) || !$value$plusargs("last=%f", last_dbm)
-          || !$value$plusargs("step=%f", step_dbm) || !$value$plusargs("window=%f", window))
-        $fatal(1, "sweep needs +first=, +last=, +step= and +window=");
+          || !$value$plusargs("step=%f", step_dbm))
+        $fatal(1, "sweep needs +first=, +last= and +step=");
       settle = 40.0e-9;
+      window = 200.0e-9;
       every = 10;
       for (dbm = first_dbm; dbm <= last_dbm + 1.0e-9; dbm = dbm + step_dbm) begin
         t_level = seconds();

@@ -363,14 +363,12 @@ def test_model_gain_follows_its_equation(tmp_path):
 def test_model_compression_follows_v3(tmp_path):
     # at a pin amplitude A the cubic compresses the fundamental to 1 - 0.75 (A/V_3)^2,
     # and -10 dBm (0.283 V) stays under the knee at V_3/sqrt(3)
-    from benches import model as bench
-
     v3 = 0.5
-    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=15", "+window=1e-7"], V3=v3, PIN_RATIO=1.0)
+    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=15"], V3=v3, PIN_RATIO=1.0)
     gains = []
     for level in (-40.0, -25.0, -10.0):
         rows = data[np.isclose(data[:, 0], level)]
-        amplitude = bench.sweep_amplitude(rows)
+        amplitude = tone_fit(rows[:, 1], rows[:, 2], IF_HZ, 0.0, 1)[0]
         gains.append(amplitude / model.emf_amplitude(level))
     pin = model.emf_amplitude(-10.0)
     assert gains[2] / gains[0] == pytest.approx(1 - 0.75 * (pin / v3) ** 2, rel=2e-3)
@@ -381,13 +379,11 @@ def test_model_output_compression_follows_v3_out(tmp_path):
     # -10 dBm the output (about 0.19 V) stays under the knee at V_3,out/sqrt(3)
     params = {"GM0": 2.7e-3, "V3": 1.0e3, "KSW": 1.0, "RL": 400.0, "TAU": 2.5e-9, "ABUF": 1.0,
               "V3_OUT": 0.5, "PIN_RATIO": 1.0}
-    from benches import model as bench
-
-    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=30", "+window=1e-7"], **params)
+    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=30"], **params)
     gains = []
     for level in (-40.0, -10.0):
         rows = data[np.isclose(data[:, 0], level)]
-        amplitude = bench.sweep_amplitude(rows)
+        amplitude = tone_fit(rows[:, 1], rows[:, 2], IF_HZ, 0.0, 1)[0]
         gains.append(amplitude / model.emf_amplitude(level))
     output = gains[0] * model.emf_amplitude(-10.0)
     assert gains[1] / gains[0] == pytest.approx(1 - 0.75 * (output / params["V3_OUT"]) ** 2, rel=5e-3)
@@ -443,16 +439,3 @@ def test_chain_without_a_20_ps_tran_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "ROOT", tmp_path)
     with pytest.raises(bench.ModelError, match="20 ps"):
         bench.chain_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.8)
-
-
-def test_sweep_without_a_window_fails(tmp_path):
-    with pytest.raises(subprocess.CalledProcessError):
-        run_model(tmp_path, "sweep", ["+first=-40", "+last=-10", "+step=15"])
-
-
-def test_sweep_window_is_half_an_if_period(tmp_path):
-    from benches import model as bench
-
-    data = run_model(tmp_path, "sweep", ["+first=-40", "+last=-40", "+step=1", f"+window={bench.SWEEP_WIDTH:.6g}"])
-    assert bench.SWEEP_WIDTH <= data[:, 1].max() < bench.SWEEP_WIDTH + 2e-9
-    assert bench.sweep_amplitude(data) > 0
