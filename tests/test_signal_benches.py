@@ -1,4 +1,6 @@
 import math
+import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -114,6 +116,16 @@ def test_compression_before_the_step_is_not_the_large_level(tmp_path):
     write_raw(tmp_path / "compression.raw", [{name: vector[keep] for name, vector in waves.items()}])
     with pytest.raises(ValueError, match="not inside"):
         bench_compression.figures(str(tmp_path))
+
+
+def test_compression_deck_steps_where_the_reader_expects():
+    deck = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "compression.sp").read_text()
+    periods, = re.findall(r"^\.param .*\bt_step=\{(\d+)/2\.455G\}", deck, re.M)
+    stop, = re.findall(r"^tran \S+ (\S+)n 0 \S+$", deck, re.M)
+    assert int(periods) / RF_HZ == pytest.approx(bench_compression.STEP_TIME, abs=1e-15)
+    assert bench_gain.FIT_START + bench_gain.FIT_WIDTH <= bench_compression.STEP_TIME
+    assert bench_compression.LARGE_START >= bench_compression.STEP_TIME + 20e-9
+    assert bench_compression.LARGE_START + bench_compression.LARGE_WIDTH <= float(stop) * 1e-9 + 1e-15
 
 
 def test_compression_two_runs_fail(tmp_path):
