@@ -660,16 +660,18 @@ def available_dbm(emf_peak):
 
 
 def compression_levels(deck):
-    """Input powers of the compression deck's two runs, from its rf_amp parameter."""
+    """Input powers of the compression deck's two levels, from its rf_amp and rf_large parameters."""
     deck = pathlib.Path(deck)
     if not deck.is_file():
         raise DatasheetError(f"{deck}: not found")
     text = deck.read_text().lower()
-    first = re.search(r"^\.param\s+rf_amp\s*=\s*(\S+)", text, re.M)
-    second = re.search(r"^alterparam\s+rf_amp\s*=\s*(\S+)", text, re.M)
-    if not first or not second:
-        raise DatasheetError(f"{deck}: no .param and alterparam of rf_amp")
-    return available_dbm(spice_number(first[1])), available_dbm(spice_number(second[1]))
+    levels = {}
+    for line in re.findall(r"^\.param\s+(.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+            levels[name] = value
+    if "rf_amp" not in levels or "rf_large" not in levels:
+        raise DatasheetError(f"{deck}: no .param of rf_amp and rf_large")
+    return available_dbm(spice_number(levels["rf_amp"])), available_dbm(spice_number(levels["rf_large"]))
 
 
 def trim_samples(values):

@@ -14,6 +14,7 @@ import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 RUN = CASES / "datasheet_run"
 
 
@@ -329,10 +330,16 @@ def test_compression_levels():
     assert high == pytest.approx(-12.0, abs=0.02)
 
 
+def test_compression_levels_of_the_bench_deck():
+    low, high = datasheet.compression_levels(ROOT / "benches" / "compression.sp")
+    assert low == pytest.approx(-40.0, abs=0.01)
+    assert high == pytest.approx(-12.0, abs=0.02)
+
+
 def test_compression_deck_without_levels_fails(tmp_path):
     path = tmp_path / "run.sp"
     path.write_text("* no levels\n.param rf_amp=8.94m\n")
-    with pytest.raises(DatasheetError, match="alterparam"):
+    with pytest.raises(DatasheetError, match="rf_large"):
         datasheet.compression_levels(path)
 
 

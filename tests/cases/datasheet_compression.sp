@@ -1,8 +1,6 @@
 * compression levels
-.param rf_amp=8.94m
+.param rf_amp=8.94m rf_large=0.225 t_step={197/2.455G}
 .control
-tran 10p 300n 0 10p
-alterparam rf_amp=0.225
-reset
+tran 20p 205n 0 20p
 .endc
 .end
