@@ -4,16 +4,17 @@
 
 * timing
 * The common modes take 600 to 700 ns to charge the bench's blocking caps
-* from 0 V, so the search starts at 750 ns. CLK rises at 700 ns and every
-* 50 ns after. TEST_EN is asserted 0.2 ns ahead of the 750 ns rising edge,
-* and DONE rises at 1100.3 ns.
-* TEST_EN falls 10 ns after DONE. The offset is averaged over the 100 LO
-* periods before the tone, from 19 ns after that fall, and the gain over one
-* IF period from 25 ns after the tone starts.
+* from 0 V. The start-up figures are the common modes over the 49 LO periods
+* before 1000 ns, against the same means 100 ns earlier, so the clock and
+* TEST_EN stay low until then. TEST_EN is asserted at 1000.3 ns, 0.2 ns ahead
+* of the first CLK rise, and DONE rises at 1350.8 ns.
+* TEST_EN falls 10 ns after DONE, while CLK is still high. The offset is
+* averaged over the 100 LO periods before the tone, from 19 ns after that
+* fall, and the gain over one IF period from 25 ns after the tone starts.
 .param tramp=20n
-.param t_test=749.8n
-.param t_back=1110n
-.param t_tone=1170n
+.param t_test=1000.3n
+.param t_back=1360.5n
+.param t_tone=1420.5n
 
 * +25 mV of output offset at tt, as a load-current imbalance
 .param iinj=15.5u
@@ -49,7 +50,7 @@ Iinjp vdd outp pwl(0 0 {tramp} {iinj/2})
 Iinjn outn 0 pwl(0 0 {tramp} {iinj/2})
 
 * search clock and test enable
-Vclk clksrc 0 pulse(0 {vdd} 699.95n 100p 100p 24.9n 50n)
+Vclk clksrc 0 pulse(0 {vdd} 1000.45n 100p 100p 24.9n 50n)
 Rclk clksrc clk 50
 Vten tensrc 0 pwl(0 0 {t_test-50p} 0 {t_test+50p} {vdd} {t_back-50p} {vdd} {t_back+50p} 0)
 Rten tensrc test_en 50
@@ -62,13 +63,14 @@ Cbbn bbn 0 2p
 X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
 
 .control
-save v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
+* The controller's XSPICE devices make ngspice cut trtol from 7 to 1, which on a
+* 40 ps step only adds rejected time points. The step itself bounds the error.
+pre_set xtrtol=7
+save v(outp) v(outn) v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* A 20 ps step reads the gain 0.06 dB above a 10 ps one at tt, with the same code and
-* the offset within 0.01 mV. The gain bench keeps 10 ps for the conversion gain itself.
-tran 20p 1396n 0 20p uic
-write system.raw v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
+tran 40p 1646.5n 0 40p uic
+write system.raw v(outp) v(outn) v(bbp) v(bbn) v(rfp) v(rfn) v(test_en) v(done)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc

@@ -37,20 +37,16 @@ def settle_after_ramp(time, wave, t_end, name):
     return final, final - earlier, settled
 
 
-def evaluate(waves):
+def common_mode_figures(waves, t_end):
+    """Settled common modes, their drift and their settling times, from the run up to t_end."""
     time = waves["time"]
-    t_end = float(time[-1])
     output_cm = 0.5 * (waves["v(outp)"] + waves["v(outn)"])
     baseband_cm = 0.5 * (waves["v(bbp)"] + waves["v(bbn)"])
 
     output_final, output_drift, output_time = settle_after_ramp(time, output_cm, t_end, "OUTP/OUTN")
     baseband_final, baseband_drift, baseband_time = settle_after_ramp(time, baseband_cm, t_end, "BBP/BBN")
 
-    # the source current flows into its positive node, so the supply draws -i(vvdd)
-    supply = -final_mean(time, np.asarray(waves["i(vvdd)"]), LO_PERIOD, t_end, FINAL_PERIODS)
-
     results = {
-        "idd_ma": 1e3 * supply,
         "outcm_v": output_final,
         "bbcm_v": baseband_final,
         "outcm_drift_mv": 1e3 * output_drift,
@@ -63,4 +59,16 @@ def evaluate(waves):
         results["bbcm_settle_ns"] = 1e9 * baseband_time
     if output_time is not None and baseband_time is not None:
         results["startup_time_ns"] = 1e9 * max(output_time, baseband_time)
+    return results
+
+
+def evaluate(waves):
+    time = waves["time"]
+    t_end = float(time[-1])
+
+    # the source current flows into its positive node, so the supply draws -i(vvdd)
+    supply = -final_mean(time, np.asarray(waves["i(vvdd)"]), LO_PERIOD, t_end, FINAL_PERIODS)
+
+    results = {"idd_ma": 1e3 * supply}
+    results.update(common_mode_figures(waves, t_end))
     return results

@@ -65,23 +65,29 @@ def test_system_deck_timing_matches_measurement():
 def system_waves(offset_after, trim_code=21, code=21):
     timing = system_timing()
     t_test, t_back, t_tone = timing["t_test"], timing["t_back"], timing["t_tone"]
+    t_done = t_test + 350.5e-9
     t = np.arange(0, timing["stop"], STEP)
     tone = t >= t_tone
     rf = np.where(tone, 8.94e-3 * np.sin(2 * np.pi * 2.455e9 * t), 0.0)
     baseband = np.where(tone, 22.5e-3 * np.sin(2 * np.pi * 5e6 * t), 0.0)
     differential = np.where(t < t_back, 20e-3, offset_after) + baseband
+    # common modes settled well before the start-up window ends
+    output_cm = 1.12 - 1.12 * np.exp(-t / 60e-9)
+    baseband_cm = 0.55 - 0.55 * np.exp(-t / 60e-9)
     waves = {
         "time": t,
-        "v(bbp)": 0.55 + differential / 2,
-        "v(bbn)": 0.55 - differential / 2,
+        "v(outp)": output_cm + differential / 4,
+        "v(outn)": output_cm - differential / 4,
+        "v(bbp)": baseband_cm + differential / 2,
+        "v(bbn)": baseband_cm - differential / 2,
         "v(rfp)": 0.8 + rf / 2,
         "v(rfn)": 0.8 - rf / 2,
         "v(test_en)": pulse(t, t_test, t_back),
-        "v(done)": pulse(t, 1100.2e-9, t_back),
+        "v(done)": pulse(t, t_done, t_back),
     }
-    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100e-9, code), (t_back, 32)])):
+    for name, wave in zip([f"v(code{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (t_done - 0.2e-9, code), (t_back, 32)])):
         waves[name] = wave
-    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (1100.5e-9, trim_code)])):
+    for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(t, [(0, 32), (t_done + 0.3e-9, trim_code)])):
         waves[name] = wave
     return waves
 
@@ -91,7 +97,7 @@ def test_system_gain_and_offsets():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(22.5 / 8.94), abs=0.02)
     assert figures["offset_mv"] == pytest.approx(-2.0, abs=0.05)
     assert figures["offset_before_mv"] == pytest.approx(20.0, abs=0.05)
-    assert figures["done_cycles"] == pytest.approx(7.008, abs=0.002)
+    assert figures["done_cycles"] == pytest.approx(7.01, abs=0.002)
     assert figures["code"] == 21 and figures["trim_code"] == 21
 
 
