@@ -7,17 +7,19 @@
 * second tran. The run starts from the operating point with CLK high, where the
 * bridges read code 0. CLK falls at 25 ns and every 50 ns after. Each TEST_EN
 * rise comes 0.2 ns after a falling edge, the worst phase, because the first
-* synchroniser flop then waits a whole cycle. TEST_EN stays high for 8.5 cycles,
-* so a late DONE is still measured. After each search the tester writes the code
-* back, then the code above it, 30 ns each (more than six output time constants),
-* so the post script can place the zero crossing.
+* synchroniser flop then waits a whole cycle. DONE can then rise only on a CLK
+* rise, 7.5 cycles after TEST_EN at every corner, and TEST_EN falls 10 ns after
+* that. A DONE one cycle later would fail search_cycles, and it fails the bench
+* here. After each search the tester writes the code back, then the code above
+* it, 30 ns each (more than six output time constants), so the post script can
+* place the zero crossing.
 .param t_test1=25.2n
-.param t_back1=450n
-.param t_next1=480n
-.param t_flip=510n
-.param t_test2=525.2n
-.param t_back2=950n
-.param t_next2=980n
+.param t_back1=410n
+.param t_next1=440n
+.param t_flip=470n
+.param t_test2=475.2n
+.param t_back2=860n
+.param t_next2=890n
 
 * load-current imbalance of each sign, sized to 40 mV of output offset at this
 * corner by benches/search.py
@@ -64,10 +66,13 @@ Cbbn bbn 0 2p
 X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 dec outp outn lugmix
 
 .control
+* The controller's XSPICE devices make ngspice cut trtol from 7 to 1, which on a
+* 40 ps step only adds rejected time points. The step itself bounds the error.
+pre_set xtrtol=7
 save v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20p 1011n 0 20p
+tran 40p 921n 0 40p
 write search.raw v(bbp) v(bbn) v(test_en) v(done) v(trim_step)
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

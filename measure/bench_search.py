@@ -10,9 +10,10 @@ from measure.worst import worst
 OFFSET_PERIODS = 12
 
 # sizing runs: code 32 in normal mode, each from its own operating point, with the
-# offset taken as in the trim bench's normal-mode runs
+# offset taken as in the trim bench's normal-mode runs. The injection is a difference
+# of two offsets at the same step, so a 40 ps step serves.
 SIZING_SAVED = "v(bbp) v(bbn)"
-SIZING_STEP = "20p"
+SIZING_STEP = "40p"
 SIZING_STOP = 40e-9
 SIZING_PERIODS = 24
 

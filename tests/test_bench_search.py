@@ -1,4 +1,5 @@
 import pathlib
+import re
 
 import numpy as np
 import pytest
@@ -13,11 +14,11 @@ STEP = 10e-12
 LO_PERIOD = 1 / 2.45e9
 
 # search deck timing, as in benches/search.sp
-T_TEST = (25.2e-9, 525.2e-9)
-T_BACK = (450e-9, 950e-9)
-T_NEXT = (480e-9, 980e-9)
-T_FLIP = 510e-9
-T_STOP = 1011e-9
+T_TEST = (25.2e-9, 475.2e-9)
+T_BACK = (410e-9, 860e-9)
+T_NEXT = (440e-9, 890e-9)
+T_FLIP = 470e-9
+T_STOP = 921e-9
 
 
 # best code
@@ -63,7 +64,7 @@ def search_waves(done_first, done_second, codes=(15, 47), offsets=((-1e-3, 1.1e-
 
 
 @pytest.mark.parametrize("done_first, done_second, cycles", [
-    (400.2e-9, 900.2e-9, 7.5), (350.2e-9, 900.2e-9, 7.5), (400.2e-9, 850.2e-9, 7.5), (425.2e-9, 850.2e-9, 8.0),
+    (400.2e-9, 850.2e-9, 7.5), (350.2e-9, 850.2e-9, 7.5), (400.2e-9, 800.2e-9, 7.5), (375.2e-9, 800.2e-9, 7.0),
 ])
 def test_search_worst_cycles_both_orders(done_first, done_second, cycles):
     figures = bench_search.evaluate(search_waves(done_first, done_second), VDD)
@@ -71,15 +72,15 @@ def test_search_worst_cycles_both_orders(done_first, done_second, cycles):
 
 
 def test_search_code_error_both_orders():
-    first_worse = bench_search.evaluate(search_waves(400.2e-9, 900.2e-9, offsets=((2.5e-3, 4.6e-3), (-1e-3, 1.1e-3))), VDD)
-    second_worse = bench_search.evaluate(search_waves(400.2e-9, 900.2e-9, offsets=((-1e-3, 1.1e-3), (2.5e-3, 4.6e-3))), VDD)
+    first_worse = bench_search.evaluate(search_waves(400.2e-9, 850.2e-9, offsets=((2.5e-3, 4.6e-3), (-1e-3, 1.1e-3))), VDD)
+    second_worse = bench_search.evaluate(search_waves(400.2e-9, 850.2e-9, offsets=((-1e-3, 1.1e-3), (2.5e-3, 4.6e-3))), VDD)
     assert first_worse["best_pos"] == 14 and first_worse["code_error"] == 1
     assert second_worse["best_neg"] == 46 and second_worse["code_error"] == 1
     assert first_worse["best_neg"] == 47 and second_worse["best_pos"] == 15
 
 
 def test_search_prints_offset_and_step_at_the_code():
-    figures = bench_search.evaluate(search_waves(400.2e-9, 900.2e-9, offsets=((-1e-3, 1.1e-3), (-0.4e-3, 1.7e-3))), VDD)
+    figures = bench_search.evaluate(search_waves(400.2e-9, 850.2e-9, offsets=((-1e-3, 1.1e-3), (-0.4e-3, 1.7e-3))), VDD)
     assert figures["residual_pos_mv"] == pytest.approx(-1.0, abs=0.01)
     assert figures["step_pos_mv"] == pytest.approx(2.1, abs=0.01)
     assert figures["residual_neg_mv"] == pytest.approx(-0.4, abs=0.01)
@@ -87,7 +88,7 @@ def test_search_prints_offset_and_step_at_the_code():
 
 
 def test_search_wrong_write_back_fails():
-    waves = search_waves(400.2e-9, 900.2e-9)
+    waves = search_waves(400.2e-9, 850.2e-9)
     for name, wave in zip([f"v(trim{b})" for b in range(5, -1, -1)], bus(waves["time"], [(0, 32)])):
         waves[name] = wave
     with pytest.raises(ValueError, match="tester wrote"):
@@ -95,7 +96,7 @@ def test_search_wrong_write_back_fails():
 
 
 def test_search_missing_done_fails():
-    waves = search_waves(400.2e-9, 900.2e-9)
+    waves = search_waves(400.2e-9, 850.2e-9)
     waves["v(done)"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError, match="no rising crossing"):
         bench_search.evaluate(waves, VDD)
@@ -174,7 +175,7 @@ def test_search_deck_takes_the_sized_currents(run_dir):
     assert ".param iinj_pos=2.85e-05 iinj_neg=2.19e-05" in text
     assert ".include /h.spice" in text and ".include /n.spice" in text
     assert "$ROOT" not in text and 'sim_args=["./tester.vvp"]' in text
-    assert "tran 20p 1011n 0 20p" in text
+    assert "tran 40p 921n 0 40p" in text and "pre_set xtrtol=7" in text
     assert (run_dir / "tester.vvp").resolve() == search_command.TESTER_VVP.resolve()
 
 
@@ -192,8 +193,24 @@ def test_search_deck_without_the_controller_image_fails(run_dir, monkeypatch):
 
 def test_sizing_deck_runs_each_current_from_its_own_operating_point():
     text = search_command.sizing_deck([0.0, 24.7e-6, -24.7e-6])(pathlib.Path("/h.spice"), pathlib.Path("/n.spice"), VDD)
-    assert text.count("reset") == 3 and text.count("tran 20p 40n 0 20p") == 3
+    assert text.count("reset") == 3 and text.count("tran 40p 40n 0 40p") == 3
     assert "alterparam iinj = -2.47e-05" in text
     assert [line for line in text.splitlines() if line.startswith("write ")] == [
         f"write sizing_{index:02d}.raw v(bbp) v(bbn)" for index in range(3)
     ]
+
+
+def test_search_deck_timing_matches_the_waves():
+    deck = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "search.sp").read_text()
+    times = {name: float(value) * 1e-9 for name, value in re.findall(r"^\.param (t_\w+)=([\d.]+)n$", deck, re.M)}
+    assert (times["t_test1"], times["t_test2"]) == pytest.approx(T_TEST, abs=1e-12)
+    assert (times["t_back1"], times["t_back2"]) == pytest.approx(T_BACK, abs=1e-12)
+    assert (times["t_next1"], times["t_next2"]) == pytest.approx(T_NEXT, abs=1e-12)
+    assert times["t_flip"] == pytest.approx(T_FLIP, abs=1e-12)
+    assert float(re.search(r"^tran \S+ ([\d.]+)n ", deck, re.M).group(1)) * 1e-9 == pytest.approx(T_STOP, abs=1e-12)
+
+    # TEST_EN must outlast a DONE at 7.5 cycles, and each slot must hold its offset window
+    for test, back in zip(T_TEST, T_BACK):
+        assert back - test > 7.5 * 50e-9 + 5e-9
+    for start, stop in [(T_BACK[0], T_NEXT[0]), (T_NEXT[0], T_FLIP), (T_BACK[1], T_NEXT[1]), (T_NEXT[1], T_STOP)]:
+        assert stop - start >= 30e-9 - 1e-12
