@@ -73,7 +73,7 @@ PARAMETERS = {
     "cmfb_pm": ("Common-mode loop phase margin", ""),
     "cmfb_outcm": ("Output common mode at OUTP and OUTN", "operating point, LO undriven and switched"),
     "startup_time": ("Start-up time after the supply ramp", "common modes within 5 mV"),
-    "startup_drift": ("Common-mode drift over the last 100 ns", ""),
+    "startup_drift": ("Common-mode drift from 900 to 1000 ns", "search clock idle"),
     "startup_outcm": ("Output common mode at OUTP and OUTN", "settled"),
     "startup_bbcm": ("Baseband common mode at BBP and BBN", "settled"),
     "model_gain": ("Model conversion gain error against the extracted core", "same corner, magnitude"),
