@@ -694,12 +694,329 @@ bench's idle-time section above):
 
 The gain reads 0.063 dB high at 20 ps, the same error the gain bench shows at that step,
 against the main rows' margin of 1.7 dB. The system bench now runs at 20 ps, and the gain
-bench keeps 10 ps, so conv_gain still gives the gain at the finer step.
+bench keeps 10 ps, so conv_gain still gives the gain at the finer step. (The gain bench
+later moved to 20 ps, and the system bench to 40 ps with a spline under its gain window,
+in the sections on shorter signal benches and on start-up below.)
 
 Trim was also run at 40 ps at ss_cold (`--samples 0`), 93 s of CPU against 173 s at 20 ps.
 The decisions and the step held (2.2359 mV), but the offsets moved from 0.4732 mV at 10 ps
 and 0.4866 mV at 20 ps to 0.5412 mV. That error of 0.07 mV is about a seventh of the typical
 residual, which is the headline figure, so trim stays at 20 ps.
+
+## Start-up read from the system bench, and 40 ps steps for the cosimulated benches
+
+### ngspice cut trtol to 1 in both cosimulated decks
+
+The system and search decks hold XSPICE devices (the tester's bridges and the d_cosim
+controller), and ngspice then reduces trtol from 7 to 1 for the whole circuit. It says so
+in the log ("Reducing trtol to 1 for xspice 'A' devices"). On a 20 ps step that did not
+show, because the step was at its maximum anyway. On a 40 ps step at tt the truncation
+error then cut most steps to 25 to 30 ps, with rejected points and more Newton iterations.
+The first try of the system bench at 40 ps (commit b05b2a8's deck with only the step
+changed, `signoff sim signoff/lugmix.toml system --corner tt`) took 44,392 time points
+instead of 70,215 and 394 s of CPU instead of 413 s. Both decks now start their control
+block with `pre_set xtrtol=7`, which gives the XSPICE devices the default trtol, and the
+40 ps steps are then taken as asked (41,402 points for the 1646.5 ns system run).
+
+### The gain fit read the RF tone low on a coarse step
+
+The tone fit interpolates linearly between the raw file's time points. At 2.455 GHz that
+reads the RF amplitude at the pins 0.07 dB low on a 20 ps step and 0.28 dB low on 40 ps,
+so the gain reads high by as much. This is the 0.063 dB that the 20 ps system bench read
+above the 10 ps one ("The system bench on a 20 ps step"). The system bench now puts the
+gain window on a 2 ps grid through a cubic spline before it calls `conversion_gain`, which
+leaves less than 0.001 dB on a synthetic tone at 40 ps (tests/test_bench_system.py). The
+gain bench fits on its own points at 20 ps, where the same error reads the gain about
+0.06 dB high (next section).
+
+### Start-up from the system bench's power-up
+
+Before its search starts, the system bench runs the same power-up from 0 V as the start-up
+bench, with the same ramp, LO and references. It differs by the +25 mV load imbalance
+(which is differential) and by the trim code arriving from the tester's bridges instead of
+50 ohm drivers. Over the first 750 ns its BBP/BBN common mode sat 0.035 to 0.041 mV above
+the start-up bench's at tt and at ss_hot. Once the comparator is clocked, it rises by 2 to
+3 mV, so the start-up figures cannot be read during the search. The start-up bench takes
+its settled values over the 49 LO periods before 1000 ns and its drift against the same
+means 100 ns earlier, and at ss_hot the common mode still creeps by 0.46 mV over that
+100 ns. Reading at 750 ns would move startup_drift far more than 0.02 mV.
+
+The system bench therefore keeps CLK and TEST_EN low until 1000 ns. TEST_EN rises at
+1000.3 ns, 0.2 ns ahead of the first CLK rise, DONE rises at 1350.8 ns, the tone starts
+at 1420.5 ns and the run ends at 1646.5 ns. The start-up figures (startup_time_ns,
+startup_drift_mv, outcm_v, bbcm_v and the settle times and drifts of each common mode)
+are printed by the system bench, and the four start-up rows in signoff/lugmix.toml now
+read system.*. The start-up bench leaves CI. benches/startup.sp stays for the crossings
+configuration and `make crossings`. The supply current of the power-up is not printed by
+the system bench, because its VDD current includes half the injected imbalance. The
+supply bench gives that figure.
+
+Runs of `signoff sim signoff/lugmix.toml system --corner tt` and `--corner ss_hot` and
+`startup` at the same corners, commit b05b2a8 before and the deck of commit fec6a5d after.
+The before and after runs shared the machine with other simulations, at about the same
+load.
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | 2 % of the limit |
+|---|---|---|---|---|---|
+| gain_db | 8.2510 | 8.2384 | 9.6202 | 9.6207 | 0.12 dB |
+| writeback_offset_mv | 0.8217 | 0.7756 | 0.4414 | 0.3911 | 0.12 mV |
+| done_cycles | 7.0095 | 7.0099 | 7.0092 | 7.0099 | |
+| code / trim_code | 20 / 20 | 20 / 20 | 20 / 20 | 20 / 20 | |
+| offset_before_mv | 24.874 | 24.931 | 27.927 | 28.000 | |
+| startup_time_ns | 338.78 | 338.78 | 634.69 | 635.10 | 13.6 ns |
+| startup_drift_mv | 0.01011 | 0.01043 | 0.46222 | 0.46210 | 0.02 mV |
+| outcm_v | 1.1251 | 1.1253 | 1.0946 | 1.0947 | 0.025 V |
+| bbcm_v | 0.47243 | 0.47265 | 0.43311 | 0.43324 | 0.011 V |
+| time points, system + start-up | 70,215 + 50,016 | 41,402 | 70,176 + 50,016 | 41,387 | |
+| CPU, system + start-up (s) | 472 + 362 | 385 | 436 + 377 | 295 | |
+
+Before the change, the start-up figures come from the start-up bench and the rest from
+the system bench. The writeback offset moves by 0.05 mV at both corners. It is the mean
+of the differential output after the write-back, and most of the move comes from the
+40 ps step (a 25 ps run with the search from 1049.8 ns read 0.813 mV at tt). Every figure moves by
+less than 2 % of its row's limit. The system bench and the start-up bench together cost
+54 % less at tt and 64 % less at ss_hot.
+
+At ff_cold, where the main gain is lowest, only the new deck was run (commit fec6a5d). It
+read gain_db 7.7206, code 21, writeback_offset_mv 0.840, startup_time_ns 443.27 and
+startup_drift_mv 0.0175. The README's CI figures give 7.75 dB as the lowest main gain, and
+the start-up bench at ff_cold read 442.86 ns at 10 ps ("Start-up slower at ss_hot and
+ff_cold"). No before run at ff_cold was made on this commit, so the gain's move there
+(about 0.03 dB against the CI figure) is not a same-tree comparison.
+
+Along the way, the same timeline at 20 ps (search from 1049.8 ns, run to 1696 ns) read
+every system figure as before to the fourth digit and the start-up figures within
+0.0002 mV and 0.4 ns, and at 25 ps with trtol at 1 it read the gain 0.047 dB high at tt
+and 0.050 dB high at ss_hot, before the spline.
+
+### The search bench on 40 ps, with TEST_EN falling after DONE
+
+TEST_EN rises 0.2 ns after a CLK fall, so DONE can rise only just after a CLK rise,
+7.5 cycles after TEST_EN at every corner (or 8.5 cycles, which fails search_cycles). The
+deck held TEST_EN for 8.5 cycles "so a late DONE is still measured", but a DONE at 8.5
+cycles rises 0.2 to 0.3 ns after that edge, so it was never measured. TEST_EN now falls
+10 ns after a 7.5-cycle DONE. The 30 ns slots for the written-back code and the code above
+stay. The second search starts 5 ns after the injection flips (15 ns before), which leaves
+more than 100 ns of settling before its first decision. The deck ends at 921 ns instead
+of 1011 ns. The search deck runs on a 40 ps step with trtol 7, and the sizing runs, whose
+injection is a difference of two offsets at the same step, on 40 ps too.
+
+Runs of `signoff sim signoff/lugmix.toml search`, commit b05b2a8 before and commit
+c9411cf after:
+
+| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold after |
+|---|---|---|---|---|---|
+| done_cycles | 7.5014 | 7.5019 | 7.5016 | 7.5019 | 7.5018 |
+| code_error | 0 | 0 | 0 | 0 | 0 |
+| codes +40 / -40 (best) | 13 / 50 (13 / 50) | 13 / 50 (13 / 50) | 15 / 49 (15 / 49) | 15 / 49 (15 / 49) | 11 / 53 (11 / 53) |
+| injection_error_mv | 0.000148 | 0.000234 | 0.001121 | 0.001116 | 0.000492 |
+| iinj_pos_ua | 25.371 | 25.359 | 22.634 | 22.627 | 29.268 |
+| residual_pos_mv / residual_neg_mv | -0.238 / -1.047 | -0.214 / -0.979 | 0.348 / 0.726 | 0.385 / 0.789 | 0.828 / -0.094 |
+| time points, search deck | 51,257 | 23,398 | | | 23,439 |
+| CPU (s) | 441 | 212 | 465 | 164 | 227 |
+
+The tt pair ran at the same load. The ss_hot pair did not (the before run shared the
+machine with more simulations), so its CPU times are only a guide. The sized currents
+move by 0.05 % and every row's figure by less than 2 % of its limit. The whole bench
+costs 52 % less at tt. The residuals at the written-back code move by up to 0.07 mV,
+which places the zero crossing no differently at any of the three corners.
+
+### What was left
+
+The targets of about 180 s a corner for the system and start-up benches together and
+120 s for the search bench, both alone on this machine, were not reached. Measured under
+load, system and start-up went from 834 to 385 s at tt and the search bench from 441 to
+212 s. The cost now follows the time points again: the system bench takes 41,400 points
+at 40 ps, and 1000 ns of it is the power-up that the start-up rows need. A 25 ps step
+with trtol 1 was tried for the system bench (347 s at tt, 68,636 points) and dropped for
+the 40 ps step with trtol 7. Neither the supply nor the cmfb bench was changed. The supply
+bench (100 ns from the operating point at 20 ps) and the cmfb bench (an operating point
+and two AC sweeps) cost a few tens of seconds at one corner.
+
+A 40 ns gain window from 25 ns after the tone, as the gain bench now fits (next section),
+would end the system run at 1486 ns. At tt it read 8.2359 dB against 8.2384 dB and saved
+10 s of 280 s of CPU (the two runs side by side), so the system bench keeps its whole IF
+period.
+
+## Shorter signal benches: part of an IF period, a stepped input and coarser steps
+
+The gain, compression, noise and core benches each fitted one whole 200 ns IF period from
+50 ns, so every run was 250 ns long, and compression ran two of them. A fit of known
+frequency does not need a whole period. `tone_fit_part` in measure/tone.py fits a dc term
+and the tone over any window, with chosen harmonics as further terms, and refuses a window
+whose normalised basis has a condition number above 100 (a bare tone reaches that at
+25 ns). Whatever the fit does not model (ripple, the last settling, a harmonic left out)
+reaches the amplitude multiplied by about that condition number, so the window and its
+terms were chosen on the runs themselves. `conversion_gain` keeps its whole-period
+default, which the system bench calls, and takes a window as a new option.
+
+The baseline runs are `signoff sim signoff/lugmix.toml BENCH --corner C` on a copy of
+commit b05b2a8, and the new ones the same command on commit 3a911b3 (commit
+given where it differs). The CPU seconds are user plus system of each whole `signoff sim`,
+on this 8-core machine shared with other simulations, so the load differed between runs.
+The time points (rows of the raw file) do not depend on load and are the better measure.
+
+### Gain, core and noise
+
+A 40 ns window from 40 ns reads the -40 dBm gain 0.006 to 0.008 dB below the whole-period
+fit. About 0.004 dB of that is LO on the RF pins (2.95 uV against the 8.72 mV tone), which
+only whole periods of the 5 MHz beat cancel. The transients now stop at 80 ns. At 80 ns
+the gain, core and noise benches also afford a 20 ps step, which reads the gain about
+0.06 dB high, as it did on the system bench.
+
+| Bench, corner | Figure | Before (250 ns, 10 ps) | 80 ns, 10 ps | 80 ns, 20 ps | Limit |
+|---|---|---|---|---|---|
+| gain, tt | gain_db | 8.1883 | 8.1811 | 8.2447 | ≥ 6 |
+| gain, ff_cold | gain_db | 7.6909 | 7.6846 | 7.7431 | ≥ 6 |
+| core, tt | gain_db | 8.5725 | 8.5650 | 8.6291 | 7 to 12 |
+| core, ff_cold | gain_db | 8.0567 | 8.0497 | 8.1084 | 7 to 12 |
+| noise, tt | nf_db | 29.025 | | 28.962 | ≤ 16 (stretch) |
+| noise, ss_cold | nf_db | 29.051 | | 28.983 | |
+| noise, ss_hot | nf_db | 27.687 | | 27.619 | |
+| noise, ff_cold | nf_db | 29.411 | | 29.353 | |
+
+| Bench, corner | Time points before / after | CPU before / after (s) |
+|---|---|---|
+| gain, tt | 25008 / 4008 | 164.5 / 23.5 (44.2 at 10 ps) |
+| gain, ff_cold | 25008 / 4008 | 141.4 / 28.2 (39.9 at 10 ps) |
+| core, tt | 25008 / 4008 | 58.7 / 12.1 |
+| core, ff_cold | 25008 / 4008 | 64.9 / 13.1 |
+| noise, tt | 25010 / 4008 | 171.6 / 34.1 |
+| noise, ss_cold | 25008 / 4008 | 165.7 / 32.5 |
+| noise, ff_cold | 25008 / 4008 | 134.6 / 28.3 |
+
+The largest moves are 0.056 dB of conv_gain (limit share 0.12 dB), 0.057 dB of core_gain
+(0.24 dB) and 0.068 dB of the noise figure (0.32 dB). The gain bench at ss_cold and
+ss_hot reads 9.0526 and 9.6145 dB. The core's out_cm_v and idd_ma are now means over the
+40 ns window and moved by 1 mV and 1 uA at tt. The noise bench keeps Sparse.
+
+### Compression in one transient
+
+The -12 dBm tone is clipped, and over 40 ns no set of harmonic terms fitted it to better
+than 0.05 dB. Over half an IF period the odd harmonics are orthogonal to one another, and a
+fit with the 3rd, 5th and 7th harmonics reads the -12 dBm gain within 0.008 dB of the
+whole-period fit at tt and ss_hot wherever the window falls (0.05 and 0.15 dB off without
+them). The bench therefore runs one transient. The RF is -40 dBm to 80.24 ns (197 RF
+periods), where a second source in series with each leg adds the rest of the -12 dBm tone
+in phase, and the small-signal gain is fitted over 40 to 80 ns. A trial run to 250 ns
+showed the -12 dBm gain within 0.002 dB of its settled value 20 ns after the step (0.03 to
+0.04 dB off after 10 ns), so the large-signal window is 105 to 205 ns. The swing figures
+take V(OUTP) and the dc-corrected V(OUTN) over that half period, since the differential
+tone repeats inverted after half a period. The run is on a 20 ps step, which raises both
+gains by about 0.06 dB and moves the drop by less than 0.01 dB.
+
+| Corner | Figure | Before (two 250 ns runs, 10 ps) | One 205 ns run, 10 ps | One 205 ns run, 20 ps |
+|---|---|---|---|---|
+| tt | gain_small_db / gain_large_db | 8.1883 / 7.9257 | 8.1811 / 7.9261 | 8.2447 / 7.9871 |
+| tt | drop_db | 0.26259 | 0.25506 | 0.25758 |
+| tt | vout_min / vout_max (V) | 0.8300 / 1.4156 | 0.8301 / 1.4155 | 0.8296 / 1.4154 |
+| ss_hot | gain_small_db / gain_large_db | 9.5564 / 8.8656 | 9.5474 / 8.8677 | 9.6145 / 8.9311 |
+| ss_hot | drop_db | 0.69080 | 0.67968 | 0.68339 |
+| ss_hot | vout_min / vout_max (V) | 0.7539 / 1.4013 | 0.7550 / 1.4008 | 0.7539 / 1.4003 |
+| both | time points | 50016 | 20508 | 10258 |
+| tt | CPU (s) | 270.4 | 122.5 | 48.2 |
+| ss_hot | CPU (s) | 211.5 | 99.9 | 58.9 |
+
+The drop moves by 0.0050 dB at tt and 0.0074 dB at ss_hot (limit share 0.02 dB). At
+ss_cold and ff_cold it reads 0.50274 and 0.21506 dB.
+
+doc/datasheet.py reads the two input levels of the gain plot from `.param rf_amp` and an
+`alterparam rf_amp` line of the compression deck. The deck now gives them as `rf_amp` and
+`rf_large` on its `.param` line, so that reader must follow.
+
+### DAC codes
+
+Every figure of the dac bench is a difference of code levels, so a code does not need
+15 ns. Reading each level over the last 4 LO periods rather than 12, a 12 ns slot moves
+the figures by 0.016 mV at most, estimated from the 15 ns run at tt (the 31 to 32 carry
+settles slowest). The codes are now 12 ns each, read over their last 4 LO periods, on a
+40 ps step. The first runs stopped at ss_hot with "Timestep too small" at 146 ns, the 7 to
+8 carry, where the edges of d0 to d3 coincide. Each bit now switches 7 ps after the one
+below it, and the runs below are of that deck.
+
+| Corner | Figure | Before (15 ns, 20 ps) | 12 ns, 40 ps | Limit |
+|---|---|---|---|---|
+| tt | step_mv | 2.1630 | 2.1636 | ≤ 3 |
+| tt | range_top_mv / range_bottom_mv | 66.351 / -68.477 | 66.385 / -68.477 | ≥ 50 / ≤ -50 |
+| ff_cold | step_mv | 1.8954 | 1.9068 | ≤ 3 |
+| ff_cold | range_top_mv / range_bottom_mv | 58.386 / -60.233 | 58.425 / -60.241 | ≥ 50 / ≤ -50 |
+| ss_hot | step_mv | 2.4418 | 2.4515 | ≤ 3 |
+| ss_hot | range_top_mv / range_bottom_mv | 73.221 / -75.612 | 73.239 / -75.591 | ≥ 50 / ≤ -50 |
+| tt, ss_hot | time points | 50887 | 21463, 21435 | |
+| tt, ff_cold, ss_hot | CPU (s) | 262.2, 330.0, 319.3 | 161.2, 164.9, 166.6 | |
+
+The step moves by at most 0.011 mV (limit share 0.06 mV) and the ranges by at most
+0.039 mV (1 mV). At ss_cold the new deck reads a 2.3551 mV step and +69.45 and -71.757 mV. offset_code32_mv, which no row reads, moves by up to 0.02 mV.
+
+### Model
+
+The chain run is benches/gain.sp itself, now 80 ns long and fitted as the gain bench is.
+Its step stays at 10 ps, because a 20 ps step moves the chain and not the block runs: with
+both the load runs and the chain on 20 ps the gain error at ss_cold fell from 0.198 to
+0.133 dB. The model script therefore turns the gain deck's 20 ps tran into 10 ps and fails
+if the deck has no such line.
+
+| Corner | Figure | Before | After | Limit |
+|---|---|---|---|---|
+| tt | gain_error_db (model / chain dB) | 0.15117 (8.3395 / 8.1883) | 0.15832 (8.3395 / 8.1811) | ≤ 1 |
+| tt | iip3_dbm | 4.4636 | 4.4636 | ≥ 0 (stretch) |
+| ss_cold | gain_error_db (model / chain dB) | 0.19805 (9.1896 / 8.9915) | 0.20494 (9.1896 / 8.9846) | ≤ 1 |
+| ss_cold | iip3_dbm | 2.0586 | 2.0586 | |
+| both | chain time points | 25008 | 8008 | |
+| tt, ss_cold | CPU (s) | 330.8, 272.2 | 177.0, 173.8 | |
+
+Run side by side at tt, so under the same load, the model bench of commit b05b2a8 took
+310.0 s and commit 3a911b3's 212.5 s. That run still had a shorter Icarus power sweep, later
+dropped (below), which saved about 8 s. The compression bench, run side by side the same
+way at tt, took 272.6 s before and 76.1 s after, so its fixed costs (the operating point
+and the reading of the models) make it 0.28 of the old one rather than the 0.21 its time
+points give.
+
+Tried on the model and dropped:
+- The small-current load run over half a 25 MHz period (stop at 40 ns). R_L held
+  (+0.014 % at tt, +0.08 % at ss_cold), but V_3 of the output, which rests on amplitudes a
+  few hundredths of a percent apart, fell 1.4 % at ss_cold, and the IIP3 there by 0.090 dB
+  against its 0.1 dB allowance.
+- The pair's V_3 transients on 5 ps instead of 2 ps. V_3 fell from 1.810 to 1.761 V at tt.
+- The model's power sweep over half an IF period. The sweep's gains moved by up to
+  0.02 dB and p1db by 0.01 dB for some 6 s of Icarus time.
+
+### The sense-resistor fault
+
+The fault halves the sense resistors, so it halves R_L, and it was caught by conv_gain on
+four gain runs. It is now caught by core_gain on the core's own bench in
+signoff/lugmix_core.toml, where the gain falls to 3.40 to 4.82 dB against the 7 dB limit
+(`signoff run signoff/lugmix_core.toml -j 1`, SIGNOFF PASS, both faults caught). The patch
+is unchanged and still moves R_L in the model's load run. Its three core runs cost 12 to 16 s of CPU
+each, against 141 to 164 s for each of the four gain runs before.
+
+### Totals
+
+Each bench was run once more at tt beside its old version, the two at once, so that both
+saw the same load (`signoff sim ... --corner tt`, old deck from a copy of commit
+b05b2a8). The model's new run still had the shorter power sweep that was dropped, about
+8 s less than the final bench.
+
+| Bench at tt | Old (s) | New (s) | Ratio | Time points, old / new |
+|---|---|---|---|---|
+| gain | 163.2 | 30.3 | 0.19 | 25008 / 4008 |
+| compression | 272.6 | 76.1 | 0.28 | 50016 / 10258 |
+| dac | 294.1 | 152.5 | 0.52 | 50887 / 21463 |
+| model | 312.0 | 212.5 | 0.68 (about 0.71 final) | chain 25008 / 8008 |
+| noise | 167.6 | 50.2 | 0.30 | 25010 / 4008 |
+| core | 88.9 | 16.2 | 0.18 | 25008 / 4008 |
+
+The CPU ratios sit above the time-point ratios because each run has fixed costs (the
+operating point, reading the models, the .noise runs on Sparse) and a 20 or 40 ps step
+takes more Newton iterations a point. With the CPU seconds a corner that the CI cost
+section gives for each bench alone (gain 105, compression 200, dac 255, model 220, noise
+108 and core 30 s, core at three corners), the six benches fall from about 3640 to about
+1610 CPU seconds, 44 %, short of the 40 % aimed at. The model is now the largest of them,
+and its block runs (the load runs and the pair's V_3 transients) were left as they were,
+because the shorter versions tried above moved the IIP3 or V_3 too far.
+
+The sense-resistor fault cost four gain runs, 4 x 163 s beside the others here, and now
+costs three core runs of about 16 s, 7 % of that.
 
 ## CI cost
 
