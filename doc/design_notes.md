@@ -1018,6 +1018,136 @@ because the shorter versions tried above moved the IIP3 or V_3 too far.
 The sense-resistor fault cost four gain runs, 4 x 163 s beside the others here, and now
 costs three core runs of about 16 s, 7 % of that.
 
+## Trim in one transient, tried and dropped
+
+We tried each trim sample as one transient from one operating point, with the code,
+TEST_EN and CLK changed by `alter` at paused time points (`stop when time = T` and
+`resume`), and each step's CLK high time sized to the code change before it. We compared it with the deck of
+commit b05b2a8 (eight transients, 20 ps) on the nominal sample
+(`signoff sim signoff/lugmix.toml trim --corner C --samples 0`). The CPU times are user
+plus system seconds of the whole `signoff sim`, taken side by side on a shared machine
+under a load of about six runs, so only ratios within one pair mean anything. ngspice's
+own counts (`rusage all`) do not depend on the load.
+
+| Figure, ss_cold | b05b2a8, 20 ps | one transient, 40 ps | Limit |
+|---|---|---|---|
+| untrimmed_mv | 0.49424 | 0.54928 | reported |
+| residual_mv | 0.49424 | 0.55203 | at most 6 |
+| final_code | 32 | 32 | |
+| search_step_mv | 2.2443 | 2.2464 | |
+| settling_mv | 0.0073639 | 0.0065971 | at most 0.1 |
+| decision_ns | 5.546 | 5.63 | |
+| time points | 18808 | 7035 | |
+| Newton iterations | about 61500 | 27173 | |
+| CPU under load (s) | 163.8 | 85.7 | |
+
+At ss_hot the 40 ps run read 0.58857, 0.59241, 0.00893 mV and 3.39 ns against 0.53891,
+0.53891, 0.00946 mV and 3.35 ns. Every figure moved by less than 2 % of its limit, but
+the 40 ps step failed elsewhere, as below.
+
+### The cost is Newton iterations, and a 40 ps step needs more of them
+
+A plain 60 ns transient of the trim deck at ss_cold took 3.84 iterations a time point at
+40 ps and 3.27 at 20 ps, so halving the points saves only 41 % of the device evaluations.
+Looser tolerances hardly help: `reltol=2e-3`, `abstol=1e-10` or `vntol=1e-5` changed the
+iteration count of a 40 ns run by 2 % at most. The fixed cost of a run (parsing and the
+operating point) is about 2.4 s.
+
+### The LO-period means beat with a 40 ps step
+
+At 40 ps a time point falls every 0.098 LO periods, so the phase of the samples slips by
+a fifth of a step each period and the LO-period means carry a beat of about 2 ns period
+and 0.01 mV amplitude. That is the whole residual of the settling fit in steps 2 to 6
+(0.007 to 0.009 mV rms, against the fit's 0.01 mV bound). On ss_hot mismatch sample 1
+the fit of step 1 failed at 0.0208 mV rms (`--samples 3`).
+
+A step of exactly one eleventh of the LO period (37.1 ps) removes the beat (steps 2 to 6
+then fit to 0.0001 to 0.002 mV rms), but it makes the offsets depend on where the time
+grid sits in the LO period, and a breakpoint moves the grid. At ss_cold the untrimmed
+offset read 0.5783 mV and the residual 0.4856 mV, both at code 32 in normal mode, against
+0.4942 mV for both at 20 ps. We dropped that step.
+
+### A stale CLK corner in step 1
+
+The deck's own CLK pulse (falling at 30 ns, rising at 50 ns) had already scheduled its
+corners when `alter` replaced it. ngspice still put a time point at 50 ns and restarted
+its integration there, in the middle of step 1's fit window. That made a bump of 0.02 to
+0.05 mV at 40 ps, which is what failed the fit on sample 1 (0.004 mV at 20 ps). Giving the
+initial CLK pulse its edges after the end of the run removed it.
+At 20 ps the step-1 fit residual of sample 1 fell from 0.0017 to 0.0003 mV rms.
+
+| Figure | 20 ps, old CLK pulse | 20 ps, CLK edges after the run |
+|---|---|---|
+| ss_cold untrimmed_mv | 0.49424 | 0.49387 |
+| ss_cold residual_mv | 0.49668 | 0.49668 |
+| ss_cold settling_mv | 0.0062513 | 0.006573 |
+| ss_cold final_code | 32 | 32 |
+| ss_hot sample 1 untrimmed_mv | 1.45859 | 1.45593 |
+| ss_hot sample 1 residual_mv | -0.975476 | -0.975477 |
+| ss_hot sample 1 final_code | 31 | 31 |
+| ss_hot sample 1 settling_mv | 0.0104585 | 0.010458 |
+| ss_hot untrimmed_mv | 0.53891 (b05b2a8) | 0.53872 |
+| ss_hot residual_mv | 0.53891 (b05b2a8) | 0.54235 |
+| ss_hot settling_mv | 0.0094586 (b05b2a8) | 0.0085825 |
+| ss_hot decision_ns | 3.3458 (b05b2a8) | 3.35 |
+
+The untrimmed offset moves by up to 0.003 mV because the old 30 ns corner also fell inside
+its window, in the deck of b05b2a8 too.
+
+### Step 2 at ff_cold
+
+At ff_cold the 16-code change before step 2 moves the output common mode by about 23 mV,
+which settles more slowly than the differential output and pulls it through a second,
+slower mode. The differential input undershoots, rises to about 0.02 mV above its final
+value some 20 ns after the change, and is still creeping back at the CLK fall. An
+exponential fitted to that hump extrapolates about 0.03 mV too far (the fit sits on its
+30 ns bound), so settling_mv at ff_cold read 0.0278 mV at 40 ps against 0.0004 mV in the
+deck of b05b2a8, where every step started from its own operating point. At 20 ps it
+read 0.0303 mV, so the step size is not the cause. A longer CLK high
+in step 2 helps only slowly, because the common mode's tail is long:
+
+| Step 2 CLK high at ff_cold | settling2_mv |
+|---|---|
+| 34 ns, 20 ps | 0.0303 |
+| 42 ns, 37.1 ps | 0.0166 |
+| 50 ns, 20 ps | 0.0085 |
+| 58 ns, 20 ps | 0.0061 |
+
+The row holds (at most 0.1 mV), but the figure moved by far more than 2 % of its limit.
+Bringing it back within 0.002 mV of 0.0004 mV takes either well over 60 ns in step 2 at
+every corner or a settled value that does not rest on one exponential over the last 16 ns.
+
+### How short can a sample be
+
+The settling figure is about 1.5 times the input's remaining exponential at the CLK fall,
+and it must stay within 0.002 mV of its earlier value (0.0074 mV at ss_cold, 0.0095 mV at
+ss_hot). That pins the remaining lag near 4 to 6 uV, so each step needs about
+tau ln(A / 5 uV), with tau 3.7 to 4 ns and A the change before the step (1.1 mV for
+TEST_EN, then 36, 18, 9, 4.5 and 2.2 mV). The CLK high times of 22, 34, 34, 31, 28 and
+25 ns already meet that to within a nanosecond a step.
+
+The rest can be cut, as a trial deck at ss_cold showed (6637 time points and 25594
+iterations against 7047 and 27173):
+
+- The untrimmed offset's window can end at 28 ns. Its mean is within 0.0015 mV of the
+  one ending at 36 ns at ss_cold and at ss_hot.
+- CLK can rise 0.8 ns after the first time point at which a latch output passes half
+  the supply, found by `stop when v(x1.xcomp.op) > VDD/2` (and `on`). DEC follows the
+  latch within 0.46 ns.
+- The residual can settle for 16 ns in place of 20. Its mean then reads within 0.005 mV
+  at ss_cold and 0.008 mV at ss_hot of the 20 ns one.
+
+A sample is then about 250 ns of simulated time. At 40 ps that is about 24000
+iterations, or roughly 35 s of CPU alone here, and at 20 ps about 70 s. A run of 30 s
+needs about 205 ns at 40 ps, which the settling figure does not allow.
+
+The one-transient deck saves little at 20 ps, because the settling figure holds each step
+near the old 30 ns, and at ff_cold it moves trim_settling by 15 times its 2 % share. The
+40 ps step leaves the settling fit no margin on the mismatch samples. So the trim bench
+keeps its eight transients from their own operating points, on a 20 ps step, with the
+KLU solver as its only saving. A settled value that does not rest on one exponential, and
+the latch-triggered CLK rise, are what a later cut would start from.
+
 ## CI cost
 
 `.ci/run` on a clean clone of commit 1a3a3c2, with an empty HOME, on this 8-core machine
