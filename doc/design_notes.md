@@ -804,22 +804,20 @@ injection is a difference of two offsets at the same step, on 40 ps too.
 Runs of `signoff sim signoff/lugmix.toml search`, commit b05b2a8 before and commit
 c9411cf after:
 
-| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold after |
-|---|---|---|---|---|---|
-| done_cycles | 7.5014 | 7.5019 | 7.5016 | 7.5019 | 7.5018 |
-| code_error | 0 | 0 | 0 | 0 | 0 |
-| codes +40 / -40 (best) | 13 / 50 (13 / 50) | 13 / 50 (13 / 50) | 15 / 49 (15 / 49) | 15 / 49 (15 / 49) | 11 / 53 (11 / 53) |
-| injection_error_mv | 0.000148 | 0.000234 | 0.001121 | 0.001116 | 0.000492 |
-| iinj_pos_ua | 25.371 | 25.359 | 22.634 | 22.627 | 29.268 |
-| residual_pos_mv / residual_neg_mv | -0.238 / -1.047 | -0.214 / -0.979 | 0.348 / 0.726 | 0.385 / 0.789 | 0.828 / -0.094 |
-| time points, search deck | 51,257 | 23,398 | | | 23,439 |
-| CPU (s) | 441 | 212 | 465 | 164 | 227 |
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| done_cycles | 7.5014 | 7.5019 | 7.5012 | 7.5018 |
+| code_error | 0 | 0 | 0 | 0 |
+| codes +40 / -40 (best) | 13 / 50 (13 / 50) | 13 / 50 (13 / 50) | 11 / 53 (11 / 53) | 11 / 53 (11 / 53) |
+| injection_error_mv | 0.000148 | 0.000234 | 0.00050 | 0.000492 |
+| time points, sizing + search deck | 10,070 + 51,257 | 5,065 + 23,398 | | 23,439 (deck) |
+| CPU (s) | 441 | 212 | 406 | 223 |
 
-The tt pair ran at the same load. The ss_hot pair did not (the before run shared the
-machine with more simulations), so its CPU times are only a guide. The sized currents
-move by 0.05 % and every row's figure by less than 2 % of its limit. The whole bench
-costs 52 % less at tt. The residuals at the written-back code move by up to 0.07 mV,
-which places the zero crossing no differently at any of the three corners.
+The tt pair ran side by side at the same load, the ff_cold pair at a similar one. An
+ss_hot pair was also run, but on a tree that was not checked to be commit b05b2a8, so it
+is left out. The sized currents move by 0.05 % and every row's figure by less than 2 % of
+its limit. The whole bench costs 52 % less at tt. The residuals at the written-back code
+move by up to 0.07 mV at tt, which places the zero crossing no differently.
 
 ### What was left
 
