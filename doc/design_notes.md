@@ -1146,6 +1146,27 @@ keeps its eight transients from their own operating points, on a 20 ps step, wit
 KLU solver as its only saving. A settled value that does not rest on one exponential, and
 the latch-triggered CLK rise, are what a later cut would start from.
 
+## How many simulations at once
+
+The CPU seconds of one simulation on this 8-core machine depend on how many run beside it.
+Copies of the trim deck of commit b05b2a8 at ss_cold (KLU, 40 ps, run straight in ngspice
+from one run folder each) took these user CPU seconds each:
+
+| Runs at once | CPU seconds of each |
+|---|---|
+| 1 | 47.7 |
+| 2 | 46.3, 46.9 |
+| 3 | 53.9 to 61.9 |
+| 4 | 57.0 to 60.6 |
+| 8 | 83.7 to 108.1 (mean 97.8) |
+
+Eight at once cost twice the CPU of one alone, four about 1.24 times. The cost reference
+shows the same at a smaller scale (a 100 ns copy of it took 15 to 20 s alone and 17 to
+27 s eight at once), which is why the CI run of commit 1a3a3c2 cost 397 CPU-minutes here
+against 104.8 on another machine whose reference runs about twice as fast. `make signoff`
+therefore runs at most four simulations at once (`JOBS`, the smaller of four and the
+core count), which on a two-core machine is two.
+
 ## CI cost
 
 `.ci/run` on a clean clone of commit 1a3a3c2, with an empty HOME, on this 8-core machine
