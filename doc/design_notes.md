@@ -1213,6 +1213,67 @@ CPU-minutes, ended SIGNOFF PASS on both configurations, and printed the same fig
 its six steps as one transient from one operating point, and the sense-resistor fault on
 the core's own bench, which takes 45 s a corner.
 
+## CI cost in reference units
+
+`.ci/run` now runs `.ci/cost_reference.sp` (a 101-stage ring oscillator on the kit's tt
+models, 400 ns on a 20 ps step, one thread) alone before the tests and prints CI's CPU
+seconds over the reference's. On a clean clone of commit a6b91f6, with an empty HOME and
+`../shared` beside it, both configurations ended SIGNOFF PASS. The reference took
+61.0 CPU seconds (one simulation of another job was still running beside it; alone it took
+53.3 and 53.9 s earlier the same day), and the whole run took 3302 s of wall time and
+12658 CPU seconds, 207.4 reference units (236 against a 53.6 s reference). The
+run of commit 1a3a3c2, eight simulations at once, had cost 23,829 CPU seconds, about 440
+units on the same machine. The table is `python3 doc/bench_cost.py --reference-cpu 61.0
+build/signoff/lugmix build/signoff/lugmix_core` in the CI clone (run-folder spans, so the
+flow, which uses two cores, reads low).
+
+| Configuration | Bench | Runs | Minutes | Units |
+|---|---|---|---|---|
+| lugmix | trim | 44 | 112.8 | 110.9 |
+| lugmix | system | 4 | 27.5 | 27.0 |
+| lugmix | search | 4 | 21.2 | 20.8 |
+| lugmix | model | 4 | 17.8 | 17.5 |
+| lugmix | dac | 4 | 12.2 | 12.0 |
+| lugmix | compression | 4 | 5.3 | 5.2 |
+| lugmix | flow | 2 | 5.2 | 5.2 |
+| lugmix | noise | 4 | 2.9 | 2.9 |
+| lugmix | gain | 4 | 1.8 | 1.7 |
+| lugmix | supply | 1 | 0.9 | 0.8 |
+| lugmix | cmfb | 4 | 0.6 | 0.6 |
+| lugmix | fault cmfb_inputs_swapped: cmfb | 4 | 0.4 | 0.4 |
+| lugmix | fault trim_bits_reversed: logic | 1 | 0.1 | 0.1 |
+| lugmix | logic | 1 | 0.1 | 0.1 |
+| lugmix | fault cmfb_inputs_swapped: extraction | 1 | 0.1 | 0.1 |
+| lugmix | extraction | 1 | 0.0 | 0.0 |
+| lugmix_core | core | 3 | 0.7 | 0.7 |
+| lugmix_core | fault sense_resistors_half_length: core | 3 | 0.6 | 0.5 |
+| lugmix_core | drc | 1 | 0.2 | 0.2 |
+| lugmix_core | extraction | 1 | 0.1 | 0.1 |
+| lugmix_core | fault sense_resistors_half_length: extraction | 1 | 0.1 | 0.0 |
+| lugmix_core | fault quad_gate_wrong_lo: extraction | 1 | 0.0 | 0.0 |
+| all | all | | 210.5 | 206.9 |
+
+The budget of 100 units is missed, and trim alone is 110.9 units, so it stands in
+`signoff/pending` as `ci_cost_units`. The three attempts recorded in the sections above:
+
+1. KLU in every configuration but the noise bench; the gain, core and noise benches on
+   80 ns with a 40 ns part-period fit and a 20 ps step; compression in one 205 ns
+   transient; the dac codes at 12 ns on 40 ps; start-up read from the system bench; the
+   system, search and supply decks on 40 ps with trtol 7; the sense-resistor fault on the
+   core's own bench; at most four simulations at once. These are in the run above.
+2. The trim search in one transient from one operating point, on 20 ps. It took 26 %
+   fewer time points, and moved trim_settling at ff_cold from 0.0004 to 0.0303 mV, far
+   past its 2 % share. Dropped.
+3. The trim bench on 40 ps, in both forms. The settling fit failed on an ss_hot mismatch
+   sample (0.021 mV rms against its 0.01 mV bound), and a step of one eleventh of the LO
+   period moved the offsets by up to 0.08 mV. Dropped.
+
+The supply bench on 40 ps (2.7165 against 2.7164 mA at tt, 40 against 27 s) was run but
+is not in this landing. A later cut would start from a settled value of the trim input
+that does not rest on one exponential, so that the one-transient search keeps its
+settling figure at ff_cold, and from the latch-triggered CLK rise. Not run: a CI on two
+cores, and `make main` from a fresh clone after these changes.
+
 ## Start-up slower at ss_hot and ff_cold with the new DAC feed
 
 In the CI run of commit 1a3a3c2 the start-up time reads 339 ns at tt, 443 ns at ff_cold,
