@@ -303,5 +303,6 @@ to the power-down mode and will be added with it.
        400 ns on a 20 ps step), which ``.ci/run`` runs alone before the tests. The
        budget is 100 units, and the benches were cut by count towards it.
      - The units that ``.ci/run`` prints (the clean-clone CI of commit a6b91f6: 207.4
-       units, over the budget of 100, which stands in ``signoff/pending``), and the per-bench units of
-       ``doc/bench_cost.py`` in ``doc/design_notes.md`` ("CI cost").
+       units, over the budget of 100, which stands in ``signoff/pending``), and the
+       per-bench units of ``doc/bench_cost.py`` in ``doc/design_notes.md`` ("CI cost in
+       reference units").
