@@ -1271,8 +1271,9 @@ The budget of 100 units is missed, and trim alone is 110.9 units, so it stands i
 The supply bench on 40 ps (2.7165 against 2.7164 mA at tt, 40 against 27 s) was run but
 is not in this landing. A later cut would start from a settled value of the trim input
 that does not rest on one exponential, so that the one-transient search keeps its
-settling figure at ff_cold, and from the latch-triggered CLK rise. Not run: a CI on two
-cores, and `make main` from a fresh clone after these changes.
+settling figure at ff_cold, and from the latch-triggered CLK rise. `make main` from a fresh clone of commit 2edeb0b, with an empty HOME and
+no other environment than PATH and the kit's variables, took 322 s of wall time and
+exited 0 (gain_db 8.2384, code 20 at tt). Not run: a CI on two cores.
 
 ## Start-up slower at ss_hot and ff_cold with the new DAC feed
 
