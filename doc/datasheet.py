@@ -21,6 +21,16 @@ CONFIGS = ("lugmix", "lugmix_core")
 CORE = "lugmix_core"
 TYPICAL = "tt"
 
+# every analog block of the whole circuit, in the order the text names them
+BLOCKS = (
+    ("lugmix_core", "core"),
+    ("lugmix_dac", "DAC"),
+    ("lugmix_comp", "comparator"),
+    ("lugmix_bias", "bias"),
+    ("lugmix_cmfb", "CMFB"),
+    ("lugmix_buf", "buffer"),
+)
+
 DATASHEET = ROOT / "doc" / "datasheet.md"
 README = ROOT / "README.md"
 PLOTS = {
@@ -114,7 +124,11 @@ def load_config(path):
 
     corners = []
     rows = []
-    layout = bool(data.get("library", {}).get("layout")) or any("layout" in cell for cell in data.get("cell", []))
+    library = data.get("library", {})
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+    layout = [label for cell, label in BLOCKS if cell in drawn]
     include = data.get("include")
     if include:
         parent = load_config(path.parents[1] / include if not pathlib.Path(include).is_absolute() else include)
@@ -252,14 +266,23 @@ def agree(name, summary, line):
             raise DatasheetError(f"{name}: table.md gives {column} {shown}, values.csv {value}")
 
 
+def words(names):
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else names[0]
+
+
+def extracted_blocks(results):
+    """Labels of the blocks that a run simulated from their extracted netlists."""
+    netlists = results / "netlists"
+    return [label for cell, label in BLOCKS if (netlists / f"{cell}.spice").is_file()]
+
+
 def core_source(results):
     """What a transistor row ran on, from the netlists signoff kept."""
     netlists = results / "netlists"
-    if (netlists / f"{CORE}.spice").is_file():
-        return "extracted core"
-    if (netlists / f"{CORE}.schematic.spice").is_file():
-        return "schematic"
-    return None
+    if not (netlists / f"{CORE}.spice").is_file() and not (netlists / f"{CORE}.schematic.spice").is_file():
+        return None
+    drawn = extracted_blocks(results)
+    return "extracted " + words(drawn) if drawn else "schematic"
 
 
 def read_report(path):
@@ -357,7 +380,7 @@ def build_rows(loaded):
             elif summary and transistors is None:
                 raise DatasheetError(f"{name}: no core netlist in {config['results']}/netlists")
             else:
-                source = transistors or ("extracted core" if config["layout"] else "schematic")
+                source = transistors or ("extracted " + words(config["layout"]) if config["layout"] else "schematic")
                 if bench in COSIM_BENCHES and name not in NO_COSIM_ROWS:
                     source += ", RTL in d_cosim"
 
@@ -383,26 +406,33 @@ def build_rows(loaded):
 
 
 def layout_rows(loaded):
-    """DRC, LVS, area and wiring of the drawn core from its own report."""
-    config = next((config for config in loaded["configs"] if config["name"] == CORE), None)
+    """DRC, LVS, area and wiring of every drawn block from its own configuration's report."""
+    rows = []
+    for cell, label in BLOCKS:
+        config = next((config for config in loaded["configs"] if config["name"] == cell), None)
+        if config is None and cell != CORE:
+            continue
+        rows += block_layout_rows(config, cell, label[0].upper() + label[1:])
+    return rows
+
+
+def block_layout_rows(config, cell, label):
+    checks_named = (("drc", f"{label} DRC, kit deck"), ("lvs", f"{label} LVS against cells/{cell}.spice"))
     report = config["report"] if config else None
     if report is None:
-        return [
-            layout_row("Core DRC, kit deck", "", "", "not run"),
-            layout_row("Core LVS against cells/lugmix_core.spice", "", "", "not run"),
-        ]
+        return [layout_row(parameter, "", "", "not run") for _, parameter in checks_named]
     checks = report["checks"]
     rows = []
-    for check, parameter in (("drc", "Core DRC, kit deck"), ("lvs", "Core LVS against cells/lugmix_core.spice")):
+    for check, parameter in checks_named:
         if check not in checks or "status" not in checks[check]:
             raise DatasheetError(f"{config['results']}/report.json has no {check} check")
-        items = [item for item in checks[check].get("items", []) if item.get("name") == CORE]
+        items = [item for item in checks[check].get("items", []) if item.get("name") == cell]
         text = items[0]["text"] if items else ""
         status = {"pass": "met", "fail": "missed"}.get(checks[check]["status"], checks[check]["status"])
         rows.append(layout_row(parameter, text, "", status))
 
     figures = report.get("figures", {})
-    for key, parameter, unit in ((f"{CORE}.area_um2", "Core area", "um2"), (f"{CORE}.wiring_fF", "Core wiring capacitance, extracted", "fF")):
+    for key, parameter, unit in ((f"{cell}.area_um2", f"{label} area", "um2"), (f"{cell}.wiring_fF", f"{label} wiring capacitance, extracted", "fF")):
         if key in figures:
             value = float(figures[key])
             rows.append(layout_row(parameter, "", unit, "reported", value))
@@ -527,12 +557,15 @@ def verdicts(loaded):
 def netlist_text(loaded):
     config = next(config for config in loaded["configs"] if config["name"] == "lugmix")
     source = core_source(config["results"]) if config["ran"] else None
-    others = "the bias, CMFB, DAC, buffer and comparator are schematics with estimated wire loads"
-    if source == "extracted core":
-        return f"Transistor rows simulate the extracted mixer core (capacitance only), and {others}."
-    if source == "schematic":
-        return f"Transistor rows simulate the schematic of the mixer core, and {others}."
-    return "No transistor row ran."
+    if source is None:
+        return "No transistor row ran."
+    drawn = extracted_blocks(config["results"])
+    others = [label for _, label in BLOCKS if label not in drawn]
+    schematics = f"the {words(others)} {'are schematics' if len(others) > 1 else 'is a schematic'} with estimated wire loads"
+    if not drawn:
+        return f"Transistor rows simulate every block as a schematic with estimated wire loads."
+    text = f"Transistor rows simulate the extracted {words(drawn)} (capacitance only)"
+    return f"{text}, and {schematics}." if others else f"{text}."
 
 
 def electrical_block(loaded, rows, name):
@@ -799,7 +832,8 @@ def write(run, results=None, sim=False, commit=None, label=None, datasheet=DATAS
     plans = plot_plans(loaded) if plots else {}
     if plots:
         lugmix = next(config for config in loaded["configs"] if config["name"] == "lugmix")
-        core = {"schematic": "schematic core"}.get(core_source(lugmix["results"]), "extracted core")
+        source = core_source(lugmix["results"]) or "extracted " + words(lugmix["layout"] or ["core"])
+        core = "schematic core" if source == "schematic" else source
         text = replace_block(text, "plots", plot_block(plans, name, core), datasheet)
     datasheet.write_text(text)
 

@@ -138,6 +138,24 @@ def test_schematic_core_is_named(run):
     assert rows_of(run)["conv_gain"]["source"] == "schematic"
 
 
+def test_extracted_blocks_are_named(run):
+    netlists = run / "results" / "lugmix" / "netlists"
+    (netlists / "lugmix_dac.schematic.spice").rename(netlists / "lugmix_dac.spice")
+    (netlists / "lugmix_comp.spice").write_text("* extracted\n")
+    rows = rows_of(run)
+    assert rows["conv_gain"]["source"] == "extracted core, DAC and comparator"
+    assert rows["search_cycles"]["source"] == "extracted core, DAC and comparator, RTL in d_cosim"
+    text = datasheet.netlist_text(datasheet.load_run(run, results(run)))
+    assert "extracted core, DAC and comparator (capacitance only)" in text
+    assert "the bias, CMFB and buffer are schematics" in text
+
+
+def test_schematic_dac_is_not_named_extracted(run):
+    text = datasheet.netlist_text(datasheet.load_run(run, results(run)))
+    assert "extracted core (capacitance only)" in text
+    assert "the DAC, comparator, bias, CMFB and buffer are schematics" in text
+
+
 def test_no_core_netlist_fails(run):
     (run / "results" / "lugmix" / "netlists" / "lugmix_core.spice").unlink()
     with pytest.raises(DatasheetError, match="no core netlist"):
@@ -408,3 +426,15 @@ def test_every_project_row_is_placed(config):
     for spec in rows:
         assert placed.count(spec["name"]) == 1, spec["name"]
         assert spec["name"] in datasheet.PARAMETERS, spec["name"]
+
+
+def test_layout_rows_of_every_drawn_block(run):
+    (run / "signoff" / "lugmix_dac.toml").write_text(
+        'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["lugmix_dac"]\nlayout = "build/gds/{cell}.gds"\n'
+    )
+    loaded = datasheet.load_run(run, results(run), sim=True)
+    rows = {row["name"]: row for row in datasheet.layout_rows(loaded)}
+    assert rows["DAC DRC, kit deck"]["status"] == "not run"
+    assert rows["DAC LVS against cells/lugmix_dac.spice"]["status"] == "not run"
+    assert "Comparator DRC, kit deck" not in rows
+    assert list(rows)[:2] == ["Core DRC, kit deck", "Core LVS against cells/lugmix_core.spice"]
