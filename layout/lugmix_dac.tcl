@@ -187,16 +187,30 @@ proc wireunit {name x y} {
     via2 $xg [expr {$y + 0.6}]
 }
 
-set xa1 [expr {-($cols + 1) * $px + $px / 2 - 1.9}]
+# Rows 6 and up, and -6 and down, stand 0.6 um further out to make room for
+# a tap row on each side. Without them the middle of the array is more than
+# 15 um from a tap (LU.2).
+proc rowy {r} {
+    global py
+    set y [expr {$r * $py}]
+    if {abs($r) >= 6} { set y [expr {$y + ($r > 0 ? 0.6 : -0.6)}] }
+    return $y
+}
+
+set xa1 [expr {-$cols * $px - 6.29 - 1.0 - 0.9}]
 set xa2 [expr {-$xa1}]
-set ya1 [expr {-($rows + 1) * $py - 0.69 - 1.0 - 0.9 + $py}]
+set ya1 [expr {[rowy -$rows] - 0.69 - 1.0 - 0.9}]
 set ya2 [expr {-$ya1}]
 ring p $xa1 $ya1 $xa2 $ya2
+foreach side {-1 1} {
+    set ym [expr {$side * ([rowy 5] + [rowy 6]) / 2}]
+    band p $xa1 [expr {$ym - 0.3}] $xa2 [expr {$ym + 0.3}]
+}
 
 for {set c -$cols} {$c <= $cols} {incr c} {
     for {set r -$rows} {$r <= $rows} {incr r} {
         set x [expr {$c * $px}]
-        set y [expr {$r * $py}]
+        set y [rowy $r]
         if {abs($c) == $cols || abs($r) == $rows} {
             # outer dummies: strips and gate shorted in metal1 and joined to the ring
             unit DU_${c}_$r $x $y
@@ -226,7 +240,7 @@ foreach net $buses {
     dict set ybus $net [expr {$ya1 - 1.2 - $i * 0.9}]
     incr i
 }
-set ytop [expr {$rows * $py + 0.9}]
+set ytop [expr {[rowy $rows] + 0.9}]
 for {set c [expr {1 - $cols}]} {$c < $cols} {incr c} {
     set x [expr {$c * $px}]
     dict for {net dx} $track {
@@ -404,6 +418,10 @@ foreach spec $drivers {
     } else {
         tag $in m1 [expr {$x - 1.1}] [expr {$yN + 2.0}]
     }
+
+    # unused gate pads grown to the minimum metal1 area
+    rect m1 [expr {$x - 0.145}] [expr {$yN - 0.75}] [expr {$x + 0.145}] [expr {$yN - 0.41}]
+    rect m1 [expr {$x - 0.145}] [expr {$yP + 0.705}] [expr {$x + 0.145}] [expr {$yP + 1.05}]
 
     # output
     via1 [expr {$x + 0.22}] $yN
