@@ -1,5 +1,6 @@
 * lugmix offset DAC, binary-weighted sinks steered to the mixer load
 .subckt lugmix_dac VDD VSS D0 D1 D2 D3 D4 D5 OUTP OUTN IDAC TEST_EN
+* Junction areas and perimeters are those of the drawn devices (layout/lugmix_dac.tcl).
 
 * reference diode
 * Thirty-six unit copies and a half unit (two copies in series) share the current from
@@ -172,7 +173,4 @@ XIN5 DB5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 
 XJP5 DT5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XJN5 DT5 DB5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-CWS5 S5 VSS 10f
-CWREF IDAC VSS 10f
 .ends lugmix_dac
