@@ -297,7 +297,7 @@ set channel {VDD TT TB DT0 DB0 DT1 DB1 DT2 DB2 DT3 DB3 DT4 DB4 DT5 DB5}
 set ych [dict create]
 set i 0
 foreach net $channel {
-    dict set ych $net [expr {$yS + 5.5 + $i * 0.9}]
+    dict set ych $net [expr {$yS + 5.9 + $i * 0.9}]
     incr i
 }
 set yline [dict merge $ych [dict create OUTP $yOP OUTN $yON]]
@@ -384,6 +384,17 @@ foreach net {RH IDAC} {
 }
 hwire m3 [finger MP5 0] [finger MTV 1] $yOP
 hwire m3 [finger MP5 0] [finger MTV 1] $yON
+
+# VSS lines in metal3 on either side of the output buses, joined at the left
+# end and dropped onto the ring. Without the upper one OUTN had 7.4 fF to the
+# VDD gate line and OUTP only 0.6 fF.
+set xsh [expr {$xs1 + 0.45}]
+foreach y [list [expr {$yOP - 0.9}] [expr {$yON + 0.9}]] {
+    hwire m3 $xsh [expr {[finger MTV 1] + 1.0}] $y
+}
+vwire m3 $xsh [expr {$yOP - 0.9}] [expr {$yON + 0.9}]
+via2 $xsh [expr {$yOP - 0.9}]
+via1 $xsh [expr {$yOP - 0.9}]
 
 # bit drivers: two inverters a bit and two for TEST_EN, NMOS below the gate
 # lines and PMOS above, outputs and second inputs dropped onto the lines
