@@ -107,7 +107,7 @@ proc put {c r name} {
 }
 
 set counter [dict create]
-proc next {group} {
+proc unitname {group} {
     global counter
     set i [expr {[dict exists $counter $group] ? [dict get $counter $group] : 0}]
     dict set counter $group [expr {$i + 1}]
@@ -116,14 +116,14 @@ proc next {group} {
 }
 
 proc axis {r group} {
-    put 0 $r [next $group]
-    put 0 [expr {-$r}] [next $group]
+    put 0 $r [unitname $group]
+    put 0 [expr {-$r}] [unitname $group]
 }
 
 proc quad {c r group} {
     foreach sc {1 -1} {
         foreach sr {1 -1} {
-            put [expr {$sc * $c}] [expr {$sr * $r}] [next $group]
+            put [expr {$sc * $c}] [expr {$sr * $r}] [unitname $group]
         }
     }
 }
@@ -362,22 +362,22 @@ proc gate {name net side} {
     return $xg
 }
 
-set xr {}
+set risers {}
 foreach bit {5 4 3 2 1 0} {
     drains MP$bit OUTP
     drains MN$bit OUTN
-    lappend xr [sources [list MP$bit MN$bit] S$bit]
-    lappend xr [gate MP$bit DB$bit left]
-    lappend xr [gate MN$bit DT$bit right]
+    lappend risers [sources [list MP$bit MN$bit] S$bit]
+    lappend risers [gate MP$bit DB$bit left]
+    lappend risers [gate MN$bit DT$bit right]
 }
 drains MCF OUTP
 drains MTO OUTP
 drains MTV VDD
-lappend xr [sources MCF SF] [sources {MTO MTV} ST]
-lappend xr [gate MCF VDD right] [gate MTO TT left] [gate MTV TB right]
+lappend risers [sources MCF SF] [sources {MTO MTV} ST]
+lappend risers [gate MCF VDD right] [gate MTO TT left] [gate MTV TB right]
 
 foreach net [lrange $buses 2 end] {
-    hwire m2 $xb1 [tcl::mathfunc::max {*}$xr] [dict get $ybus $net] 0.4
+    hwire m2 $xb1 [tcl::mathfunc::max {*}$risers] [dict get $ybus $net] 0.4
 }
 foreach net {RH IDAC} {
     hwire m2 $xb1 $xb2 [dict get $ybus $net] 0.4
@@ -450,7 +450,7 @@ rect nwell [expr {$xd1 - 0.5}] [expr {$yP - 1.6}] [expr {$xd2 + 0.5}] [expr {$yP
 rect m1 [expr {$xs2 - 0.47}] [expr {$yN - 1.78}] [expr {$xd1 + 0.12}] [expr {$yN - 1.12}]
 
 # gate lines, and VDD taken up to the PMOS band
-set xl1 [tcl::mathfunc::min {*}$xr]
+set xl1 [tcl::mathfunc::min {*}$risers]
 dict for {net y} $ych {
     hwire m3 $xl1 [expr {$xd2 - 0.5}] $y
 }
