@@ -166,17 +166,26 @@ dict for {key name} $site {
 }
 
 # metal3 tracks over each column, x from the unit's centre
-set track [dict create VSS -5.3 RH -4.3 IDAC -3.3 S5 -2.3 S4 -1.3 S3 -0.3 S2 0.7 S1 1.7 S0 2.7 SF 3.7 ST 4.7]
+#
+# The bit lines sit at the drain end, the MSB's nearest, and VSS lies between
+# them and IDAC. A drain stub that runs over the gate couples its bit's node to
+# IDAC, and in the first order of tracks (IDAC beside S5, MSB stubs 8.4 um long)
+# IDAC had 66 fF to S5, which a carry turned into a 4.6 mV dip of the
+# reference that took over 20 ns to recover.
+set track [dict create RH -5.3 IDAC -4.3 VSS -3.3 ST -2.3 SF -1.3 S0 -0.3 S1 0.7 S2 1.7 S3 2.7 S4 3.7 S5 4.7]
 
 proc unit {name x y} {
     device $name nfet_01v8 0.5 12 1 $x $y
 }
 
+# A unit is symmetric, so the strip nearer its net's track is taken as that net.
 proc wireunit {name x y} {
     global nets track
     lassign [dict get $nets $name] dnet snet gnet
     set ys [expr {$y - 0.09}]
-    foreach {strip net} [list -6.145 $snet 6.145 $dnet] {
+    set ends [list $snet $dnet]
+    if {[dict get $track $dnet] < [dict get $track $snet]} { set ends [list $dnet $snet] }
+    foreach strip {-6.145 6.145} net $ends {
         set xt [expr {$x + [dict get $track $net]}]
         via1 [expr {$x + $strip}] $ys
         hwire m2 [expr {$x + $strip}] $xt $ys 0.3
@@ -240,22 +249,36 @@ foreach net $buses {
     dict set ybus $net [expr {$ya1 - 1.2 - $i * 0.9}]
     incr i
 }
-set ytop [expr {[rowy $rows] + 0.9}]
-for {set c [expr {1 - $cols}]} {$c < $cols} {incr c} {
-    set x [expr {$c * $px}]
-    dict for {net dx} $track {
-        if {$net eq "VSS"} {
-            vwire m3 [expr {$x + $dx}] [expr {$ya1 + 0.3}] $ytop
-            via2 [expr {$x + $dx}] [expr {$ya1 + 0.3}]
-            via1 [expr {$x + $dx}] [expr {$ya1 + 0.3}]
-        } else {
-            vwire m3 [expr {$x + $dx}] [dict get $ybus $net] $ytop
-            via2 [expr {$x + $dx}] [dict get $ybus $net]
+# A track runs only in the columns that use its net, and only up to the net's
+# top unit there, to keep the small bits' nodes light.
+set reach [dict create]
+dict for {key name} $site {
+    lassign $key c r
+    foreach net [dict get $nets $name] {
+        if {![dict exists $reach "$c $net"] || [dict get $reach "$c $net"] < $r} {
+            dict set reach "$c $net" $r
         }
     }
 }
-set xb1 [expr {(1 - $cols) * $px + [dict get $track VSS]}]
-set xb2 [expr {($cols - 1) * $px + [dict get $track ST]}]
+set span [dict create]
+for {set c [expr {1 - $cols}]} {$c < $cols} {incr c} {
+    set x [expr {$c * $px}]
+    dict for {net dx} $track {
+        set xt [expr {$x + $dx}]
+        if {$net eq "VSS"} {
+            vwire m3 $xt [expr {$ya1 + 0.3}] [expr {[rowy $rows] + 0.9}]
+            via2 $xt [expr {$ya1 + 0.3}]
+            via1 $xt [expr {$ya1 + 0.3}]
+        } elseif {[dict exists $reach "$c $net"]} {
+            vwire m3 $xt [dict get $ybus $net] [expr {[rowy [dict get $reach "$c $net"]] + 0.9}]
+            via2 $xt [dict get $ybus $net]
+            if {![dict exists $span $net]} { dict set span $net [list $xt $xt] }
+            lassign [dict get $span $net] xl xh
+            dict set span $net [list [expr {min($xl, $xt)}] [expr {max($xh, $xt)}]]
+        }
+    }
+}
+set xb1 [expr {(1 - $cols) * $px + [tcl::mathfunc::min {*}[dict values $track]]}]
 
 # steering pairs beside the array
 #
@@ -263,6 +286,10 @@ set xb2 [expr {($cols - 1) * $px + [dict get $track ST]}]
 # Sources go down to a collector per pair, drains up to a collector per device,
 # and the gate leaves on metal2 in the gap beside its device. Every drain jog
 # crosses both output buses, so OUTP and OUTN see the same wiring.
+#
+# The small bits stand nearest the array and the MSB nearest its drivers. A
+# small bit's node is discharged by its own few units only, so each fF on it
+# lengthens the settling after a code change.
 set fp 0.79
 set yS [expr {$ya1 + 2.45}]
 set xs1 [expr {$xa2 + 2.0}]
@@ -274,9 +301,9 @@ proc finger {name i} {
 }
 
 set x [expr {$xs1 + 0.9 + 1.0}]
-foreach {name nf space} {DS1 2 2.4 MP5 32 1.2 MN5 32 2.4 MP4 16 1.2 MN4 16 2.4 MP3 8 1.2 MN3 8 2.4
-                         MP2 4 1.2 MN2 4 2.4 MP1 2 1.2 MN1 2 2.4 MP0 1 1.2 MN0 1 2.4 MCF 1 2.4
-                         MTO 1 1.2 MTV 1 2.4 DS2 2 0} {
+foreach {name nf space} {DS1 2 2.4 MTO 1 1.2 MTV 1 2.4 MCF 1 2.4 MP0 1 1.2 MN0 1 2.4 MP1 2 1.2 MN1 2 2.4
+                         MP2 4 1.2 MN2 4 2.4 MP3 8 1.2 MN3 8 2.4 MP4 16 1.2 MN4 16 2.4 MP5 32 1.2
+                         MN5 32 2.4 DS2 2 0} {
     device $name nfet_01v8 0.5 0.5 $nf [expr {$x + $nf * $fp / 2}] $yS
     dict set part $name [dict create x0 $x nf $nf]
     set x [expr {$x + $nf * $fp + $space}]
@@ -363,34 +390,38 @@ proc gate {name net side} {
 }
 
 set risers {}
+set drop [dict create]
 foreach bit {5 4 3 2 1 0} {
     drains MP$bit OUTP
     drains MN$bit OUTN
-    lappend risers [sources [list MP$bit MN$bit] S$bit]
+    dict set drop S$bit [sources [list MP$bit MN$bit] S$bit]
     lappend risers [gate MP$bit DB$bit left]
     lappend risers [gate MN$bit DT$bit right]
 }
 drains MCF OUTP
 drains MTO OUTP
 drains MTV VDD
-lappend risers [sources MCF SF] [sources {MTO MTV} ST]
+dict set drop SF [sources MCF SF]
+dict set drop ST [sources {MTO MTV} ST]
 lappend risers [gate MCF VDD right] [gate MTO TT left] [gate MTV TB right]
 
-foreach net [lrange $buses 2 end] {
-    hwire m2 $xb1 [tcl::mathfunc::max {*}$risers] [dict get $ybus $net] 0.4
+foreach net $buses {
+    lassign [dict get $span $net] xl xh
+    if {$net eq "IDAC"} { set xl $xb1 }
+    if {[dict exists $drop $net]} { set xh [dict get $drop $net] }
+    hwire m2 $xl $xh [dict get $ybus $net] 0.4
 }
-foreach net {RH IDAC} {
-    hwire m2 $xb1 $xb2 [dict get $ybus $net] 0.4
-}
-hwire m3 [finger MP5 0] [finger MTV 1] $yOP
-hwire m3 [finger MP5 0] [finger MTV 1] $yON
+set xo1 [finger MTO 0]
+set xo2 [finger MN5 32]
+hwire m3 $xo1 $xo2 $yOP
+hwire m3 $xo1 $xo2 $yON
 
 # VSS lines in metal3 on either side of the output buses, joined at the left
 # end and dropped onto the ring. Without the upper one OUTN had 7.4 fF to the
 # VDD gate line and OUTP only 0.6 fF.
 set xsh [expr {$xs1 + 0.45}]
 foreach y [list [expr {$yOP - 0.9}] [expr {$yON + 0.9}]] {
-    hwire m3 $xsh [expr {[finger MTV 1] + 1.0}] $y
+    hwire m3 $xsh [expr {$xo2 + 1.0}] $y
 }
 vwire m3 $xsh [expr {$yOP - 0.9}] [expr {$yON + 0.9}]
 via2 $xsh [expr {$yOP - 0.9}]
@@ -450,7 +481,7 @@ rect nwell [expr {$xd1 - 0.5}] [expr {$yP - 1.6}] [expr {$xd2 + 0.5}] [expr {$yP
 rect m1 [expr {$xs2 - 0.47}] [expr {$yN - 1.78}] [expr {$xd1 + 0.12}] [expr {$yN - 1.12}]
 
 # gate lines, and VDD taken up to the PMOS band
-set xl1 [tcl::mathfunc::min {*}$risers]
+set xl1 [tcl::mathfunc::min {*}$risers {*}[dict values $drop]]
 dict for {net y} $ych {
     hwire m3 $xl1 [expr {$xd2 - 0.5}] $y
 }
@@ -465,8 +496,8 @@ rect m1 [expr {$xd2 - 0.5}] [expr {$yP + 1.6}] [expr {$xv + 0.16}] [expr {$yP + 
 tag VSS m1 [expr {$xa1 + 0.25}] 0
 tag VDD m1 [expr {$xd2 - 0.3}] [expr {$yP + 1.75}]
 tag IDAC m2 $xb1 [dict get $ybus IDAC]
-tag OUTP m3 [finger MP5 0] $yOP
-tag OUTN m3 [finger MP5 0] $yON
+tag OUTP m3 $xo1 $yOP
+tag OUTN m3 $xo1 $yON
 
 select top cell
 file mkdir build/gds
