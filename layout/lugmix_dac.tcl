@@ -347,6 +347,7 @@ proc drains {name net} {
     set yt [expr {max($yON, [dict get $yline $net])}]
     vwire m2 $xj $yc $yt 0.3
     via2 $xj [dict get $yline $net]
+    return $xj
 }
 
 # sources: stubs to the pair's collector, then a metal3 riser down to the bus
@@ -389,21 +390,22 @@ proc gate {name net side} {
     return $xg
 }
 
-set risers {}
 set drop [dict create]
+set lineend [dict create]
 foreach bit {5 4 3 2 1 0} {
     drains MP$bit OUTP
     drains MN$bit OUTN
     dict set drop S$bit [sources [list MP$bit MN$bit] S$bit]
-    lappend risers [gate MP$bit DB$bit left]
-    lappend risers [gate MN$bit DT$bit right]
+    dict set lineend DB$bit [gate MP$bit DB$bit left]
+    dict set lineend DT$bit [gate MN$bit DT$bit right]
 }
 drains MCF OUTP
 drains MTO OUTP
-drains MTV VDD
 dict set drop SF [sources MCF SF]
 dict set drop ST [sources {MTO MTV} ST]
-lappend risers [gate MCF VDD right] [gate MTO TT left] [gate MTV TB right]
+dict set lineend VDD [expr {min([drains MTV VDD], [gate MCF VDD right])}]
+dict set lineend TT [gate MTO TT left]
+dict set lineend TB [gate MTV TB right]
 
 foreach net $buses {
     lassign [dict get $span $net] xl xh
@@ -481,9 +483,8 @@ rect nwell [expr {$xd1 - 0.5}] [expr {$yP - 1.6}] [expr {$xd2 + 0.5}] [expr {$yP
 rect m1 [expr {$xs2 - 0.47}] [expr {$yN - 1.78}] [expr {$xd1 + 0.12}] [expr {$yN - 1.12}]
 
 # gate lines, and VDD taken up to the PMOS band
-set xl1 [tcl::mathfunc::min {*}$risers {*}[dict values $drop]]
 dict for {net y} $ych {
-    hwire m3 $xl1 [expr {$xd2 - 0.5}] $y
+    hwire m3 [dict get $lineend $net] [expr {$xd2 - 0.5}] $y
 }
 set xv [expr {$xd2 + 0.8}]
 hwire m3 [expr {$xd2 - 0.5}] $xv [dict get $ych VDD]
