@@ -64,9 +64,9 @@ def main(argv=None):
     except LayoutError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"array centre x {centre[0] + 0.0:.3f} um, y {centre[1] + 0.0:.3f} um")
+    print(f"array centre x {round(centre[0], 3) + 0.0:.3f} um, y {round(centre[1], 3) + 0.0:.3f} um")
     for group, (count, area, dx, dy) in offsets.items():
-        print(f"{group} {count} units, gate {area:.3f} um2, offset x {dx + 0.0:.4f} um, y {dy + 0.0:.4f} um")
+        print(f"{group} {count} units, gate {area:.3f} um2, offset x {round(dx, 4) + 0.0:.4f} um, y {round(dy, 4) + 0.0:.4f} um")
     largest = max(max(abs(dx), abs(dy)) for _, _, dx, dy in offsets.values())
     print(f"largest_offset_um {largest:.4f}")
     return 0
