@@ -13,19 +13,21 @@ Rop opsrc outp 1.6k
 Von onsrc 0 1.1
 Ron onsrc outn 1.6k
 
-* Code inputs from one swept source: D0 to D5 are the bits of the nearest
-* whole number to V(code), and test mode is off.
+* code inputs, the bits of the nearest whole number to V(code)
+.func bit(x, weight) {floor(floor(x + 0.5) / weight) - 2 * floor(floor(x + 0.5) / (2 * weight))}
 Vcode code 0 0
-Bd0 d0 0 V = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
-Bd1 d1 0 V = {vdd} * (floor((floor(v(code) + 0.5)) / 2) - 2 * floor((floor(v(code) + 0.5)) / 4))
-Bd2 d2 0 V = {vdd} * (floor((floor(v(code) + 0.5)) / 4) - 2 * floor((floor(v(code) + 0.5)) / 8))
-Bd3 d3 0 V = {vdd} * (floor((floor(v(code) + 0.5)) / 8) - 2 * floor((floor(v(code) + 0.5)) / 16))
-Bd4 d4 0 V = {vdd} * (floor((floor(v(code) + 0.5)) / 16) - 2 * floor((floor(v(code) + 0.5)) / 32))
-Bd5 d5 0 V = {vdd} * (floor((floor(v(code) + 0.5)) / 32) - 2 * floor((floor(v(code) + 0.5)) / 64))
+Bd0 d0 0 V = {vdd} * bit(v(code), 1)
+Bd1 d1 0 V = {vdd} * bit(v(code), 2)
+Bd2 d2 0 V = {vdd} * bit(v(code), 4)
+Bd3 d3 0 V = {vdd} * bit(v(code), 8)
+Bd4 d4 0 V = {vdd} * bit(v(code), 16)
+Bd5 d5 0 V = {vdd} * bit(v(code), 32)
 Vten test_en 0 0
 
 X1 vdd vss d0 d1 d2 d3 d4 d5 outp outn idac test_en lugmix_dac
 
+* One DC sweep over the codes, each point starting from the one before. A counter
+* in time needed more than 20 ns a code before the output settled.
 .save v(code) i(vop) i(von)
 .control
 dc vcode 0 63 1
