@@ -21,18 +21,27 @@ $(BUILD)/rtl/lugmix_tester.vvp: tb/lugmix_tester_cosim.sv rtl/lugmix_ctrl.sv
 pytest: deps layout
 	$(PYTHON) -m pytest -q tests
 
-# mixer core layout, drawn by Magic from the kit's device generators
-# It is always rebuilt, because that takes a second and a planted fault edits the script.
-.PHONY: layout layout-png
+# every drawn block, by Magic from the kit's device generators
+# Each GDS is always rebuilt, because that takes seconds and a planted fault edits a script.
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/lugmix_*.tcl))
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
-	mkdir -p $(BUILD)/gds
-	rm -f $(BUILD)/gds/lugmix_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lugmix_core.tcl < /dev/null > $(BUILD)/gds/lugmix_core.log 2>&1
-	test -s $(BUILD)/gds/lugmix_core.gds
+# klayout's own Python draws the pictures, and any Python with the klayout module will do
+PYTHON_EXE ?= $(PYTHON)
+
+.PHONY: layout layout-png FORCE
+
+layout: $(LAYOUT_GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl FORCE
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > $(BUILD)/gds/$*.log 2>&1 || { tail -n 20 $(BUILD)/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -n 20 $(BUILD)/gds/$*.log; echo "$< wrote no $@" >&2; exit 1; }
 
 layout-png: layout
-	$(PYTHON_EXE) doc/plot_layout.py
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; done
 
 # datasheet and README results tables and the datasheet plots from a finished
 # signoff run, RUN being the project root it ran in

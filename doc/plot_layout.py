@@ -1,11 +1,8 @@
-"""Generates doc/lugmix_core_layout.png from build/gds/lugmix_core.gds."""
+"""Draws doc/CELL_layout.png from build/gds/CELL.gds (make layout-png)."""
 import sys
 
 import klayout.db as db
 import klayout.lay as lay
-
-GDS = "build/gds/lugmix_core.gds"
-PNG = "doc/lugmix_core_layout.png"
 
 # layer, datatype, fill colour
 LAYERS = [
@@ -21,8 +18,18 @@ LAYERS = [
 ]
 
 
-def main(gds=GDS, png=PNG, width="1600"):
-    width = int(width)
+def image_size(box, longest):
+    """Pixels across and down, with the longer side of the cell at `longest`."""
+    if box.width() <= 0 or box.height() <= 0:
+        raise ValueError("the layout is empty")
+    if box.width() >= box.height():
+        return longest, max(1, round(longest * box.height() / box.width()))
+    return max(1, round(longest * box.width() / box.height())), longest
+
+
+def main(cell="lugmix_core", longest="1600"):
+    gds = f"build/gds/{cell}.gds"
+    png = f"doc/{cell}_layout.png"
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -38,8 +45,7 @@ def main(gds=GDS, png=PNG, width="1600"):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width())
+    width, height = image_size(view.box(), int(longest))
     view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 
 
