@@ -22,6 +22,7 @@ from measure.search_step import (  # noqa: E402
     settled_input,
     settling_error,
     surroundings,
+    wrong_decisions,
 )
 from measure.signals import LO_PERIOD  # noqa: E402
 
@@ -158,6 +159,7 @@ def evaluate(run_dir, vdd):
     delays = []
     at_fall = []
     settled = []
+    decisions = []
     for step in range(BITS):
         bit = BITS - 1 - step
         waves = read_raw(run_dir / f"step{step + 1}.raw")
@@ -166,7 +168,8 @@ def evaluate(run_dir, vdd):
         ran = applied_code(waves, CLK_FALL, vdd)
         if ran != trial:
             raise TrimError(f"step {step + 1} ran code {ran}, not {trial}")
-        if not level(waves, "v(dec)", CLK_RISE, vdd):
+        decisions.append(level(waves, "v(dec)", CLK_RISE, vdd))
+        if not decisions[-1]:
             code = trial
         trials.append(trial)
         delays.append(decision_time(waves, vdd))
@@ -195,6 +198,12 @@ def evaluate(run_dir, vdd):
     decided = [delay for delay in delays if delay is not None]
     if decided:
         figures["decision_ns"] = 1e9 * max(decided)
+
+    # reported only, to tell the comparator's wrong calls from the DAC's steps in the residual
+    count, largest = wrong_decisions(settled, decisions)
+    figures["wrong_decisions"] = count
+    if largest is not None:
+        figures["wrong_input_mv"] = 1e3 * largest
     return figures
 
 

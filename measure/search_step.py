@@ -119,3 +119,24 @@ def settling_error(at_fall, settled):
     if not np.all(np.isfinite(at_fall)) or not np.all(np.isfinite(settled)):
         raise SettlingError("non-finite comparator input")
     return float(np.max(np.abs(at_fall - settled)))
+
+
+def wrong_decisions(settled, decisions):
+    """Steps whose DEC disagrees in sign with the settled comparator input, and the largest such input.
+
+    DEC high says the input is positive. An input of exactly zero has no right answer, so it
+    is never counted. The largest input is None when every decision was right.
+    """
+    settled = np.asarray(settled, dtype=float)
+    decisions = np.asarray(decisions)
+    if settled.ndim != 1 or settled.size == 0 or decisions.shape != settled.shape:
+        raise SettlingError(f"{settled.size} settled inputs against {decisions.size} decisions")
+    if not np.all(np.isfinite(settled)):
+        raise SettlingError("non-finite settled input")
+    if decisions.dtype != bool:
+        raise SettlingError(f"decisions must be true or false, not {decisions.dtype}")
+    wrong = np.where(decisions, settled < 0, settled > 0)
+    if not np.any(wrong):
+        return 0, None
+    return int(np.count_nonzero(wrong)), float(np.max(np.abs(settled[wrong])))
+

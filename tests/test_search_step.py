@@ -48,3 +48,40 @@ def test_clock_falls_and_rises_on_time():
     values = re.search(r"pulse\((.*)\)", line).group(1).split()
     assert values[1:] == ["0", "30n", "100p", "100p", "19.9n", "50n"]
     assert "CLOCK_TIMING" not in text
+
+
+# wrong decisions
+
+def test_right_decisions_count_none():
+    assert search_step.wrong_decisions([1.2e-3, -0.4e-3, 0.1e-3], [True, False, True]) == (0, None)
+
+
+def test_decision_against_the_input_is_wrong():
+    count, largest = search_step.wrong_decisions([0.72e-3, -0.3e-3, 1.9e-3], [False, False, True])
+    assert count == 1
+    assert largest == pytest.approx(0.72e-3)
+
+
+@pytest.mark.parametrize("settled, decisions", [
+    ([0.5e-3, -0.2e-3, -3.0e-3], [False, True, False]),
+    ([-3.0e-3, -0.2e-3, 0.5e-3], [False, True, False]),
+])
+def test_largest_wrong_input_in_either_order(settled, decisions):
+    count, largest = search_step.wrong_decisions(settled, decisions)
+    assert count == 2
+    assert largest == pytest.approx(0.5e-3)
+
+
+def test_zero_input_is_never_wrong():
+    assert search_step.wrong_decisions([0.0, 0.0], [True, False]) == (0, None)
+
+
+@pytest.mark.parametrize("settled, decisions, match", [
+    ([1e-3, 2e-3], [True], "against 1 decisions"),
+    ([], [], "0 settled"),
+    ([1e-3, np.nan], [True, False], "non-finite"),
+    ([1e-3, -1e-3], [1.62, 0.0], "true or false"),
+])
+def test_garbled_decisions_fail(settled, decisions, match):
+    with pytest.raises(search_step.SettlingError, match=match):
+        search_step.wrong_decisions(settled, decisions)

@@ -81,6 +81,8 @@ def test_search_replay(tmp_path, untrimmed):
     assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["undecided_steps"] == 0
     assert figures["settling_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["wrong_decisions"] == 0
+    assert "wrong_input_mv" not in figures
 
 
 @pytest.mark.parametrize("lag", [{2: -0.4e-3, 5: 0.15e-3}, {2: 0.15e-3, 5: -0.4e-3}])
@@ -96,6 +98,30 @@ def test_comparator_offset_moves_the_code(tmp_path):
     assert figures["final_code"] == code
     assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
     assert residual > 0
+
+
+def misjudged_inputs(untrimmed, comparator_offset):
+    """Test-mode inputs of the steps that a comparator with this offset gets wrong."""
+    code, wrong = 0, []
+    for step in range(trim.BITS):
+        trial = code | 1 << (trim.BITS - 1 - step)
+        value = untrimmed + STEP * (trial - 32)
+        dec = value > comparator_offset
+        if dec != (value > 0):
+            wrong.append(value)
+        if not dec:
+            code = trial
+    return wrong
+
+
+@pytest.mark.parametrize("untrimmed, comparator_offset, count", [(5.1e-3, 3e-3, 2), (-4.7e-3, -1.5e-3, 1)])
+def test_wrong_decisions_are_counted(tmp_path, untrimmed, comparator_offset, count):
+    wrong = misjudged_inputs(untrimmed, comparator_offset)
+    assert len(wrong) == count
+    searched(tmp_path, untrimmed, comparator_offset=comparator_offset)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["wrong_decisions"] == count
+    assert figures["wrong_input_mv"] == pytest.approx(1e3 * max(abs(value) for value in wrong), abs=1e-3)
 
 
 def test_residual_at_another_code_fails(tmp_path):
