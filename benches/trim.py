@@ -38,6 +38,12 @@ MAX_STEP = 20e-12
 STOP = 36e-9
 NORMAL_PERIODS = 24
 
+# A step ends DEC_SETTLE after one latch output passes DECIDED of the supply, in place
+# of at the CLK rise. Only DEC and the latch split are read after the CLK fall, and DEC
+# settles within 0.1 ns of that crossing at ss_cold and ss_hot.
+DECIDED = 0.8
+DEC_SETTLE = 1e-9
+
 SAVED = (
     "v(bbp) v(bbn) v(dec) v(clk) v(test_en) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)"
     " v(x1.xcomp.op) v(x1.xcomp.on)"
@@ -73,9 +79,9 @@ def control(vdd):
         bit = BITS - 1 - step
         lines += [
             f"alter vd{bit} dc = {vdd}",
-            transient(STEP_STOP),
+            *decided_transient(vdd),
             f"write step{step + 1}.raw {SAVED}",
-            f"meas tran decision{step + 1} find v(dec) at={CLK_RISE:.4g}",
+            f"meas tran decision{step + 1} find v(dec) at=$&dec_read",
             f"if decision{step + 1} > {half}",
             f"  alter vd{bit} dc = 0",
             "end",
@@ -83,14 +89,45 @@ def control(vdd):
     lines += [
         "",
         "* residual at the final code in normal mode",
+        "delete all",
+        f"save {SAVED}",
         "alter vten dc = 0",
         f"alter vclk pulse = [ 0 0 {clock_timing(CLK_FALL, CLK_RISE)} ]",
         transient(STOP),
         f"write residual.raw {SAVED}",
+        "rusage all",
         "quit",
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def decided_transient(vdd):
+    """A search step that pauses once the latch has decided, and ends DEC_SETTLE later.
+
+    delete all also drops the saved vectors, so they are saved again before each run. The
+    next tran still starts from its own operating point, although this one stays paused.
+    A step whose latch never decides runs to its end, and DEC is read at the CLK rise.
+    """
+    return [
+        "delete all",
+        f"save {SAVED}",
+        f"stop when v(x1.xcomp.op) > {DECIDED * vdd:.4g}",
+        f"stop when v(x1.xcomp.on) > {DECIDED * vdd:.4g}",
+        transient(STEP_STOP),
+        "let dec_read = time[length(time) - 1]",
+        f"if dec_read < {STEP_STOP - 1e-12:.6g}",
+        f"  let dec_read = dec_read + {DEC_SETTLE:.4g}",
+        f"  if dec_read > {CLK_RISE:.4g}",
+        f"    let dec_read = {CLK_RISE:.4g}",
+        "  end",
+        "  delete all",
+        "  stop when time = $&dec_read",
+        "  resume",
+        "else",
+        f"  let dec_read = {CLK_RISE:.4g}",
+        "end",
+    ]
 
 
 def deck(header, netlist, vdd):
@@ -125,8 +162,16 @@ def check_mode(waves, test, vdd, name):
         raise TrimError(f"{name} ran with TEST_EN {'low' if test else 'high'}")
     if level(waves, "v(clk)", CLK_FALL / 2, vdd) != test:
         raise TrimError(f"{name} ran with CLK {'held low' if test else 'running'}")
-    if test and level(waves, "v(clk)", (CLK_FALL + CLK_RISE) / 2, vdd):
+    if test and level(waves, "v(clk)", (CLK_FALL + decision_read(waves)) / 2, vdd):
         raise TrimError(f"{name} ran with CLK high through its low phase")
+
+
+def decision_read(waves):
+    """When DEC is read: at the CLK rise, or at the end of a step that stopped once decided."""
+    end = float(waves["time"][-1])
+    if end <= CLK_FALL:
+        raise TrimError(f"the run ends at {end * 1e9:.2f} ns, before the CLK fall")
+    return min(end, CLK_RISE)
 
 
 def differential(waves):
@@ -168,11 +213,14 @@ def evaluate(run_dir, vdd):
         ran = applied_code(waves, CLK_FALL, vdd)
         if ran != trial:
             raise TrimError(f"step {step + 1} ran code {ran}, not {trial}")
-        decisions.append(level(waves, "v(dec)", CLK_RISE, vdd))
+        delays.append(decision_time(waves, vdd))
+        read = decision_read(waves)
+        if read < CLK_RISE and delays[-1] is None:
+            raise TrimError(f"step {step + 1} ends at {read * 1e9:.2f} ns with the latch undecided")
+        decisions.append(level(waves, "v(dec)", read, vdd))
         if not decisions[-1]:
             code = trial
         trials.append(trial)
-        delays.append(decision_time(waves, vdd))
         at_fall.append(
             mean_over_periods(waves["time"], differential(waves), LO_PERIOD, CLK_FALL, SETTLED_PERIODS)
         )

@@ -44,10 +44,11 @@ def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.S
     write_raw(path, vectors)
 
 
-def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
+def searched(folder, untrimmed, comparator_offset=0.0, lag=None, step_stop=trim.STEP_STOP):
     """Write the runs of an ideal search, with the output linear in the code.
 
     lag maps a step number to how far its input at the CLK fall is from its settled value.
+    step_stop ends every step early, as the deck does once the latch has decided.
     """
     lag = lag or {}
 
@@ -61,7 +62,7 @@ def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
         dec = output(trial) > comparator_offset
         run_file(
             folder / f"step{step + 1}.raw", trial, output(trial), dec,
-            decide_at=3e-9, lag=lag.get(step + 1), stop=trim.STEP_STOP, test_en=True, clock=True,
+            decide_at=3e-9, lag=lag.get(step + 1), stop=step_stop, test_en=True, clock=True,
         )
         if not dec:
             code = trial
@@ -98,6 +99,31 @@ def test_comparator_offset_moves_the_code(tmp_path):
     assert figures["final_code"] == code
     assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
     assert residual > 0
+
+
+def test_steps_ended_once_decided(tmp_path):
+    code, residual = searched(tmp_path, -12.4e-3, step_stop=trim.CLK_FALL + 3e-9 + trim.DEC_SETTLE)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["final_code"] == code
+    assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+    assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["undecided_steps"] == 0
+
+
+def test_step_ended_undecided_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step2.raw"
+    run_file(path, applied(read_raw(path)), 0.0, dec=True, stop=trim.CLK_FALL + 4e-9, test_en=True, clock=True)
+    with pytest.raises(trim.TrimError, match="step 2 ends at 34.00 ns with the latch undecided"):
+        trim.evaluate(tmp_path, VDD)
+
+
+def test_step_ended_before_the_clock_fall_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step5.raw"
+    run_file(path, applied(read_raw(path)), 0.0, decide_at=1e-9, stop=trim.CLK_FALL - 2e-9, test_en=True, clock=True)
+    with pytest.raises(trim.TrimError, match="before the CLK fall"):
+        trim.evaluate(tmp_path, VDD)
 
 
 def misjudged_inputs(untrimmed, comparator_offset):
