@@ -44,9 +44,12 @@ def main(cell="lugmix_core", longest="1600"):
         props.dither_pattern = 5
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    width, height = image_size(view.box(), int(longest))
-    view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
+
+    # the cell's own extent, not the window's, sets the picture's shape
+    extent = view.cellview(0).cell.dbbox()
+    extent = extent.enlarged(0.02 * max(extent.width(), extent.height()))
+    width, height = image_size(extent, int(longest))
+    view.save_image_with_options(png, width, height, 0, 0, 0, extent, False)
 
 
 if __name__ == "__main__":
