@@ -44,10 +44,11 @@ def run_file(path, code, offset, dec=None, decide_at=None, lag=None, stop=trim.S
     write_raw(path, vectors)
 
 
-def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
+def searched(folder, untrimmed, comparator_offset=0.0, lag=None, step_stop=trim.STEP_STOP):
     """Write the runs of an ideal search, with the output linear in the code.
 
     lag maps a step number to how far its input at the CLK fall is from its settled value.
+    step_stop ends every step early, as the deck does once the latch has decided.
     """
     lag = lag or {}
 
@@ -61,7 +62,7 @@ def searched(folder, untrimmed, comparator_offset=0.0, lag=None):
         dec = output(trial) > comparator_offset
         run_file(
             folder / f"step{step + 1}.raw", trial, output(trial), dec,
-            decide_at=3e-9, lag=lag.get(step + 1), stop=trim.STEP_STOP, test_en=True, clock=True,
+            decide_at=3e-9, lag=lag.get(step + 1), stop=step_stop, test_en=True, clock=True,
         )
         if not dec:
             code = trial
@@ -81,6 +82,8 @@ def test_search_replay(tmp_path, untrimmed):
     assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
     assert figures["undecided_steps"] == 0
     assert figures["settling_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["wrong_decisions"] == 0
+    assert "wrong_input_mv" not in figures
 
 
 @pytest.mark.parametrize("lag", [{2: -0.4e-3, 5: 0.15e-3}, {2: 0.15e-3, 5: -0.4e-3}])
@@ -96,6 +99,55 @@ def test_comparator_offset_moves_the_code(tmp_path):
     assert figures["final_code"] == code
     assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
     assert residual > 0
+
+
+def test_steps_ended_once_decided(tmp_path):
+    code, residual = searched(tmp_path, -12.4e-3, step_stop=trim.CLK_FALL + 3e-9 + trim.DEC_SETTLE)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["final_code"] == code
+    assert figures["residual_mv"] == pytest.approx(1e3 * residual, abs=1e-3)
+    assert figures["decision_ns"] == pytest.approx(3.0, abs=0.01)
+    assert figures["undecided_steps"] == 0
+
+
+def test_step_ended_undecided_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step2.raw"
+    run_file(path, applied(read_raw(path)), 0.0, dec=True, stop=trim.CLK_FALL + 4e-9, test_en=True, clock=True)
+    with pytest.raises(trim.TrimError, match="step 2 ends at 34.00 ns with the latch undecided"):
+        trim.evaluate(tmp_path, VDD)
+
+
+def test_step_ended_before_the_clock_fall_fails(tmp_path):
+    searched(tmp_path, 10e-3)
+    path = tmp_path / "step5.raw"
+    run_file(path, applied(read_raw(path)), 0.0, decide_at=1e-9, stop=trim.CLK_FALL - 2e-9, test_en=True, clock=True)
+    with pytest.raises(trim.TrimError, match="before the CLK fall"):
+        trim.evaluate(tmp_path, VDD)
+
+
+def misjudged_inputs(untrimmed, comparator_offset):
+    """Test-mode inputs of the steps that a comparator with this offset gets wrong."""
+    code, wrong = 0, []
+    for step in range(trim.BITS):
+        trial = code | 1 << (trim.BITS - 1 - step)
+        value = untrimmed + STEP * (trial - 32)
+        dec = value > comparator_offset
+        if dec != (value > 0):
+            wrong.append(value)
+        if not dec:
+            code = trial
+    return wrong
+
+
+@pytest.mark.parametrize("untrimmed, comparator_offset, count", [(5.1e-3, 3e-3, 2), (-4.7e-3, -1.5e-3, 1)])
+def test_wrong_decisions_are_counted(tmp_path, untrimmed, comparator_offset, count):
+    wrong = misjudged_inputs(untrimmed, comparator_offset)
+    assert len(wrong) == count
+    searched(tmp_path, untrimmed, comparator_offset=comparator_offset)
+    figures = trim.evaluate(tmp_path, VDD)
+    assert figures["wrong_decisions"] == count
+    assert figures["wrong_input_mv"] == pytest.approx(1e3 * max(abs(value) for value in wrong), abs=1e-3)
 
 
 def test_residual_at_another_code_fails(tmp_path):
