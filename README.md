@@ -128,8 +128,8 @@ Two commands do everything, from a clone with the tools below installed:
 
 | Command | What it does |
 |---|---|
-| `make main` | Builds the controller and the core's GDS, then runs the whole circuit at typical: the system bench powers lugmix up from 0 V, runs the trim search with the controller in d_cosim, writes the code back on TRIM and converts a -40 dBm tone. It prints the figures. |
-| `make test` | Builds the controller and the core's GDS, runs the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`. |
+| `make main` | Builds the controller and the drawn blocks' GDS, then runs the whole circuit at typical: the system bench powers lugmix up from 0 V, runs the trim search with the controller in d_cosim, writes the code back on TRIM and converts a -40 dBm tone. It prints the figures. |
+| `make test` | Builds the controller and the drawn blocks' GDS, runs the measurement tests (pytest), then `signoff run` on each configuration in `signoff/`. |
 
 Both install the Python packages they import (numpy, scipy, pytest, matplotlib and klayout) on first use.
 Runs too long for CI are make targets of their own, and their figures are recorded in
@@ -139,7 +139,7 @@ Runs too long for CI are make targets of their own, and their figures are record
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives (signoff/crossings/) |
 | `make mismatch` | the DAC's range and carries, and the comparator's offset in place, over 20 samples at two corners each (signoff/mismatch/) |
-| `make layout-png` | the layout picture doc/lugmix_core_layout.png from the GDS |
+| `make layout-png` | the layout pictures doc/lugmix_core_layout.png, doc/lugmix_dac_layout.png and doc/lugmix_comp_layout.png from the GDS |
 | `make datasheet RUN=DIR` | the results tables in doc/datasheet.md and above, and the datasheet plots, from the finished sign-off run in the project root DIR |
 
 `signoff` is the project's sign-off tool and must be on the PATH. Only a run whose last

@@ -28,10 +28,14 @@ TEST_EN synchroniser, the search and the DAC input select.
 ```
 
 Every bias current is mirrored from IBIAS, the DAC unit included, so the DAC unit tracks
-the mixer's bias. The core is drawn, and the picture below shows it as `make layout-png`
-draws it from the GDS that `make layout` builds.
+the mixer's bias. The core, the DAC and the comparator are drawn, and the pictures below
+show them as `make layout-png` draws them from the GDS that `make layout` builds.
 
 ![Mixer core layout](lugmix_core_layout.png)
+
+![DAC layout](lugmix_dac_layout.png)
+
+![Comparator layout](lugmix_comp_layout.png)
 
 ## Pins
 
@@ -80,7 +84,7 @@ testbenches drive the IP.
 The table is written by doc/datasheet.py from one sign-off run, named in its first line.
 Limits are the specification's, except those marked (project), which the project sets for
 itself around the specification's rows. The Source column says what each figure was
-simulated on, that is the extracted mixer core with the other blocks as schematics, the
+simulated on, that is the extracted blocks that it names with the others as schematics, the
 real-number model, the RTL in Icarus, the controller's routed netlist, or the drawn
 layout. Stretch rows gate nothing.
 
