@@ -324,7 +324,7 @@ set channel {VDD TT TB DT0 DB0 DT1 DB1 DT2 DB2 DT3 DB3 DT4 DB4 DT5 DB5}
 set ych [dict create]
 set i 0
 foreach net $channel {
-    dict set ych $net [expr {$yS + 5.9 + $i * 0.9}]
+    dict set ych $net [expr {$yS + 5.9 + $i * 1.8}]
     incr i
 }
 set yline [dict merge $ych [dict create OUTP $yOP OUTN $yON]]
@@ -483,8 +483,12 @@ rect nwell [expr {$xd1 - 0.5}] [expr {$yP - 1.6}] [expr {$xd2 + 0.5}] [expr {$yP
 rect m1 [expr {$xs2 - 0.47}] [expr {$yN - 1.78}] [expr {$xd1 + 0.12}] [expr {$yN - 1.12}]
 
 # gate lines, and VDD taken up to the PMOS band
+#
+# The lines are 0.3 um wide at a 1.8 um pitch. At 0.5 um and 0.9 um each
+# complementary pair coupled 10 to 16 fF, which slowed the switches' edges
+# enough to move the whole circuit's step at the 31-32 carry by 0.3 mV.
 dict for {net y} $ych {
-    hwire m3 [dict get $lineend $net] [expr {$xd2 - 0.5}] $y
+    hwire m3 [dict get $lineend $net] [expr {$xd2 - 0.5}] $y 0.3
 }
 set xv [expr {$xd2 + 0.8}]
 hwire m3 [expr {$xd2 - 0.5}] $xv [dict get $ych VDD]
