@@ -320,7 +320,10 @@ foreach {name xr} [list DS1 [expr {$xs1 + 0.3}] DS2 [expr {$xs2 - 0.3}]] {
 
 set yOP [expr {$yS + 3.2}]
 set yON [expr {$yS + 4.1}]
-set channel {VDD TT TB DT0 DB0 DT1 DB1 DT2 DB2 DT3 DB3 DT4 DB4 DT5 DB5}
+# The DT lines of bits 0 to 4 lie together, and so do their DB lines, because
+# at a major carry each group moves one way. With DT and DB alternating, every
+# two neighbours swung in opposite directions and slowed each other's edges.
+set channel {VDD TT TB DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 DT5 DB5}
 set ych [dict create]
 set i 0
 foreach net $channel {
