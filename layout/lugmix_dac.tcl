@@ -323,7 +323,8 @@ set yON [expr {$yS + 4.1}]
 # The DT lines of bits 0 to 4 lie together, and so do their DB lines, because
 # at a major carry each group moves one way. With DT and DB alternating, every
 # two neighbours swung in opposite directions and slowed each other's edges.
-set channel {VDD TT TB DT0 DT1 DT2 DT3 DT4 DB0 DB1 DB2 DB3 DB4 DT5 DB5}
+# TT and TB stand still in normal use, so they separate the groups.
+set channel {DT0 DT1 DT2 DT3 DT4 TT DB0 DB1 DB2 DB3 DB4 DT5 TB DB5 VDD}
 set ych [dict create]
 set i 0
 foreach net $channel {
@@ -436,7 +437,7 @@ via1 $xsh [expr {$yOP - 0.9}]
 # lines and PMOS above, outputs and second inputs dropped onto the lines
 set xd1 [expr {$xs2 + 2.0}]
 set yN [expr {$yS + 3.5}]
-set yP [expr {[dict get $ych DB5] + 2.0}]
+set yP [expr {[dict get $ych [lindex $channel end]] + 2.0}]
 set drivers {}
 foreach bit {0 1 2 3 4 5} {
     lappend drivers [list IN$bit IP$bit D$bit DB$bit] [list JN$bit JP$bit DB$bit DT$bit]
