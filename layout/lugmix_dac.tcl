@@ -320,11 +320,15 @@ foreach {name xr} [list DS1 [expr {$xs1 + 0.3}] DS2 [expr {$xs2 - 0.3}]] {
 
 set yOP [expr {$yS + 3.2}]
 set yON [expr {$yS + 4.1}]
-set channel {VDD TT TB DT0 DB0 DT1 DB1 DT2 DB2 DT3 DB3 DT4 DB4 DT5 DB5}
+# The DT lines of bits 0 to 4 lie together, and so do their DB lines, because
+# at a major carry each group moves one way. With DT and DB alternating, every
+# two neighbours swung in opposite directions and slowed each other's edges.
+# TT and TB stand still in normal use, so they separate the groups.
+set channel {DT0 DT1 DT2 DT3 DT4 TT DB0 DB1 DB2 DB3 DB4 DT5 TB DB5 VDD}
 set ych [dict create]
 set i 0
 foreach net $channel {
-    dict set ych $net [expr {$yS + 5.9 + $i * 0.9}]
+    dict set ych $net [expr {$yS + 5.9 + $i * 1.8}]
     incr i
 }
 set yline [dict merge $ych [dict create OUTP $yOP OUTN $yON]]
@@ -433,7 +437,7 @@ via1 $xsh [expr {$yOP - 0.9}]
 # lines and PMOS above, outputs and second inputs dropped onto the lines
 set xd1 [expr {$xs2 + 2.0}]
 set yN [expr {$yS + 3.5}]
-set yP [expr {[dict get $ych DB5] + 2.0}]
+set yP [expr {[dict get $ych [lindex $channel end]] + 2.0}]
 set drivers {}
 foreach bit {0 1 2 3 4 5} {
     lappend drivers [list IN$bit IP$bit D$bit DB$bit] [list JN$bit JP$bit DB$bit DT$bit]
@@ -483,8 +487,12 @@ rect nwell [expr {$xd1 - 0.5}] [expr {$yP - 1.6}] [expr {$xd2 + 0.5}] [expr {$yP
 rect m1 [expr {$xs2 - 0.47}] [expr {$yN - 1.78}] [expr {$xd1 + 0.12}] [expr {$yN - 1.12}]
 
 # gate lines, and VDD taken up to the PMOS band
+#
+# The lines are 0.3 um wide at a 1.8 um pitch. At 0.5 um and 0.9 um each
+# complementary pair coupled 10 to 16 fF, which slowed the switches' edges
+# enough to move the whole circuit's step at the 31-32 carry by 0.3 mV.
 dict for {net y} $ych {
-    hwire m3 [dict get $lineend $net] [expr {$xd2 - 0.5}] $y
+    hwire m3 [dict get $lineend $net] [expr {$xd2 - 0.5}] $y 0.3
 }
 set xv [expr {$xd2 + 0.8}]
 hwire m3 [expr {$xd2 - 0.5}] $xv [dict get $ych VDD]
