@@ -16,9 +16,9 @@ XGRP RST EVAL VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 XGRN RST EVAL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail gate, RST delayed by two inverters
-* The tail turns on only after the reset switches on XP and XN have opened. When both
-* were driven by RST, the pair's current flowed through the closing switches for a moment,
-* and the switches' threshold mismatch set 0.28 mV (sigma) of the offset at ss_cold.
+* The tail turns on only after the reset switches on XP and XN have opened. While both
+* were driven by RST, the pair's current flowed through the closing switches for a
+* moment, and the switches' mismatch set 0.28 mV of the offset sigma at ss_cold.
 XGDP EVD RST VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGDN EVD RST VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGTP TG EVD VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,9 +46,11 @@ XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17
 
 * reset switches
 * The pair's channel charge pulls XP and XN below VSS as evaluation starts, which
-* forward-biases these drains for a few ns.
-XR1 XP RST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2 XN RST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* turns XR1 and XR2 on backwards until the drains recover. L = 0.5 um and 4 um2 cut
+* their share of the offset sigma at ss_cold from 0.18 to 0.05 mV. XR3 and XR4 carry
+* no such current and stay small.
+XR1 XP RST VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XR2 XN RST VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR3 OP RST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR4 ON RST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

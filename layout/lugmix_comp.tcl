@@ -105,7 +105,7 @@ proc ring {kind x1 y1 x2 y2} {
 # alternates them, even fingers below and odd fingers above, except that a
 # single finger has them at both ends, as have longer gates.
 
-set pitch [dict create 0.15 0.48 1 1.29]
+set pitch [dict create 0.15 0.48 0.5 0.79 1 1.29]
 set padgap [dict create nfet_01v8 0.16 pfet_01v8 0.205]
 set part [dict create]
 
@@ -137,10 +137,13 @@ proc row {parts cy gap {x0 0}} {
 
 proc get {name key} { global part; return [dict get $part $name $key] }
 
-# a single finger's contacts sit 0.44 um apart, not a whole pitch
+# a single finger's contacts sit L + 0.29 um apart, but never closer than 0.44 um
 proc strip {name i} {
     global pitch
-    if {[get $name nf] == 1} { return [expr {[get $name cx] + ($i - 0.5) * 0.44}] }
+    if {[get $name nf] == 1} {
+        set p [expr {max(0.44, [get $name l] + 0.29)}]
+        return [expr {[get $name cx] + ($i - 0.5) * $p}]
+    }
     set p [dict get $pitch [get $name l]]
     return [expr {[get $name cx] + ($i - [get $name nf] / 2.0) * $p}]
 }
@@ -235,11 +238,11 @@ foreach net $tracks {
     incr k
 }
 set cyL 19.7
-set cyC 32.3
-set yON 39.4
-set yOP 40.4
-set cyB 45.6
-set cyA 63.4
+set cyC 34.3
+set yON 43.4
+set yOP 44.4
+set cyB 49.6
+set cyA 67.4
 
 # risers in metal3, mirrored about x = 0
 set xOUT 11.8
@@ -318,9 +321,9 @@ rect m1 [expr {$bx2 - 0.47}] $ryB2 $bx2 $ryA1
 #
 # The right half is the mirror image of the left. A single finger is mirrored
 # by swapping the nets of its two strips.
-row [list {DC1 nfet_01v8 4 0.15 2} {R1 nfet_01v8 4 0.15 1} {R3 nfet_01v8 4 0.15 1} \
+row [list {DC1 nfet_01v8 8 0.5 2} {R1 nfet_01v8 8 0.5 1} {R3 nfet_01v8 4 0.15 1} \
           {M5 nfet_01v8 4 0.15 4} {M6 nfet_01v8 4 0.15 4} {R4 nfet_01v8 4 0.15 1} \
-          {R2 nfet_01v8 4 0.15 1} {DC2 nfet_01v8 4 0.15 2}] $cyC $gap
+          {R2 nfet_01v8 8 0.5 1} {DC2 nfet_01v8 8 0.5 2}] $cyC $gap
 lassign [rowends DC1 DC2] cx1 cx2
 lassign [rowring p DC1 $cx1 $cx2] ryC1 ryC2
 set yVSS [expr {$cyC + 1.5}]
