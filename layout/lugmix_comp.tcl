@@ -230,14 +230,18 @@ set gap 0.6
 
 # heights, bottom up: logic tracks, logic rows, reset and latch NMOS, latch
 # PMOS and tail, input pair
-set tracks {DEC QB Q RB SB TEST_EN CLK ENB EVD EVAL TG RST ON OP}
+#
+# OP and ON run side by side between two VSS shields, over the same length, so
+# that each sees the other and one shield. With RST on one side of ON only, ON
+# took 3.4 fF from RST, and the kick as RST fell set an offset over 1 mV.
+set tracks {DEC QB Q RB SB TEST_EN CLK ENB EVD EVAL TG RST SHIELD1 ON OP SHIELD2}
 set track [dict create]
 set k 0
 foreach net $tracks {
     dict set track $net [expr {1.0 + $k}]
     incr k
 }
-set cyL 19.7
+set cyL 21.7
 set cyC 34.3
 set yON 43.4
 set yOP 44.4
@@ -397,7 +401,7 @@ set logicN {
 }
 set local {NR1 LQ LB}
 set reach [dict create]
-set xL 32.0
+set xL 36.0
 
 proc logicrow {parts x0 supply kind} {
     global cyL local reach track padgap
@@ -479,6 +483,16 @@ vwire m4 0 $yTG $ygT 0.4
 dict lappend reach TG 0
 
 # tracks
+set outputs [concat [dict get $reach OP] [dict get $reach ON]]
+set xs1 [expr {[tcl::mathfunc::min {*}$outputs] - 1.0}]
+set xs2 [expr {$lnx1 + 0.3}]
+foreach net {OP ON} { dict lappend reach $net [expr {$xs1 + 1.0}] [tcl::mathfunc::max {*}$outputs] }
+foreach net {SHIELD1 SHIELD2} {
+    dict set reach $net [list $xs1 $xs2]
+    via2 $xs2 [dict get $track $net]
+}
+vwire m3 $xs2 [dict get $track SHIELD1] [expr {$lny1 + 0.235}] 0.3
+stack $xs2 [expr {$lny1 + 0.235}]
 dict for {net xs} $reach {
     hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $track $net] 0.3
 }
