@@ -99,8 +99,8 @@ proc ring {kind x1 y1 x2 y2} {
 
 # transistor rows
 #
-# A row is a list of parts {name device w l nf}, placed left to right at one
-# centre height and centred on x0. Strips 0, 2, 4 ... of a part are the first
+# A row is a list of parts {name device w l nf ?space?}, placed left to right
+# at one centre height and centred on x0, with a part's space (um) left before it. Strips 0, 2, 4 ... of a part are the first
 # terminal, the odd ones the second. Gate contacts: below L = 0.26 the kit
 # alternates them, even fingers below and odd fingers above, except that a
 # single finger has them at both ends, as have longer gates.
@@ -114,7 +114,8 @@ proc row {parts cy gap {x0 0}} {
     set x 0
     set names {}
     foreach spec $parts {
-        lassign $spec name device w l nf
+        lassign $spec name device w l nf space
+        if {$space ne ""} { set x [expr {$x + $space}] }
         box [ongrid $x]um 0 [ongrid $x]um 0
         magic::gencell sky130::sky130_fd_pr__$device $name w $w l $l nf $nf guard 0
         lassign [bbox $name] x1 y1 x2 y2
@@ -385,19 +386,21 @@ foreach {a b c d} [list $gx1 $gy1 $gx2 [expr {$gy1 + 0.9}] $gx1 [expr {$gy2 - 0.
 # PMOS on the left, NMOS on the right, every part one finger with its gate
 # strap below. Each signal strip and gate drops in metal3 to its track below
 # the rows. Series nodes (NR1, LQ, LB) join neighbouring strips in metal1.
+# The output buffers stand last, 2 um further apart, so that the drops of OP
+# and ON pass only nets that move after the decision.
 set logicP {
     {GENP pfet_01v8 2 VDD ENB TEST_EN} {GNP1 pfet_01v8 2 VDD NR1 CLK} {GNP2 pfet_01v8 2 NR1 EVAL ENB}
     {GRP pfet_01v8 4 VDD RST EVAL} {GDP pfet_01v8 2 VDD EVD RST} {GTP pfet_01v8 4 VDD TG EVD}
-    {BRP pfet_01v8 2 VDD RB OP} {BSP pfet_01v8 2 VDD SB ON} {LQP1 pfet_01v8 2 VDD Q SB}
-    {LQP2 pfet_01v8 2 VDD Q QB} {LBP1 pfet_01v8 2 VDD QB RB} {LBP2 pfet_01v8 2 VDD QB Q}
-    {DP pfet_01v8 2 VDD DEC QB}
+    {LQP1 pfet_01v8 2 VDD Q SB} {LQP2 pfet_01v8 2 VDD Q QB} {LBP1 pfet_01v8 2 VDD QB RB}
+    {LBP2 pfet_01v8 2 VDD QB Q} {DP pfet_01v8 2 VDD DEC QB}
+    {BRP pfet_01v8 2 VDD RB OP 2} {BSP pfet_01v8 2 VDD SB ON 2}
 }
 set logicN {
     {GENN nfet_01v8 2 VSS ENB TEST_EN} {GNN1 nfet_01v8 2 VSS EVAL CLK} {GNN2 nfet_01v8 2 VSS EVAL ENB}
     {GRN nfet_01v8 2 VSS RST EVAL} {GDN nfet_01v8 2 VSS EVD RST} {GTN nfet_01v8 2 VSS TG EVD}
-    {BRN nfet_01v8 2 VSS RB OP} {BSN nfet_01v8 2 VSS SB ON} {LQN2 nfet_01v8 2 VSS LQ QB}
-    {LQN1 nfet_01v8 2 LQ Q SB} {LBN2 nfet_01v8 2 VSS LB Q} {LBN1 nfet_01v8 2 LB QB RB}
-    {DN nfet_01v8 2 VSS DEC QB}
+    {LQN2 nfet_01v8 2 VSS LQ QB} {LQN1 nfet_01v8 2 LQ Q SB} {LBN2 nfet_01v8 2 VSS LB Q}
+    {LBN1 nfet_01v8 2 LB QB RB} {DN nfet_01v8 2 VSS DEC QB}
+    {BRN nfet_01v8 2 VSS RB OP 2} {BSN nfet_01v8 2 VSS SB ON 2}
 }
 set local {NR1 LQ LB}
 set reach [dict create]
@@ -407,8 +410,8 @@ proc logicrow {parts x0 supply kind} {
     global cyL local reach track padgap
     set specs {}
     foreach p $parts {
-        lassign $p name device w
-        lappend specs [list $name $device $w 0.15 1]
+        lassign $p name device w net0 net1 gate space
+        lappend specs [list $name $device $w 0.15 1 $space]
     }
     row $specs $cyL 1.6 $x0
     set first [lindex $specs 0 0]
@@ -473,6 +476,14 @@ foreach {side net} {-1 XP 1 XN} {
 via2 0 $ybC
 hwire m2 [expr {-$xOUT}] [expr {max([get M4 cx], [get M6 cx])}] $yOP 0.4
 hwire m2 [expr {min([get M3 cx], [get M5 cx])}] $xOUT $yON 0.4
+
+# The crossing leaves ON below OP. VDD shields below ON and above OP give
+# each the same neighbours.
+foreach y [list [expr {$yON - 1.0}] [expr {$yOP + 1.0}]] {
+    hwire m2 [expr {$bx1 + 0.16}] [expr {$bx2 - 0.16}] $y 0.4
+    via1 [expr {$bx1 + 0.16}] $y
+    via1 [expr {$bx2 - 0.16}] $y
+}
 
 # TG runs up the axis in metal4, over RST in metal3
 set yTG [dict get $track TG]
