@@ -1,4 +1,5 @@
 * lugmix trim comparator, PMOS-input StrongARM with an SR latch
+* Junction areas are those of layout/lugmix_comp.tcl as extracted.
 .subckt lugmix_comp VDD VSS BBP BBN CLK TEST_EN DEC
 
 * clock gate
@@ -29,9 +30,9 @@ XGTN TG EVD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * largest part. L = 1 um because at ss_cold and 1.62 V the pair sees only about 1.05 V
 * of source-gate voltage and runs in weak inversion. The tail switch grew with the pair,
 * so that the drains charge at the same rate and the decision time stays as it was.
-XMT TAIL TG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM1 XP BBP TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
-XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.2
+XMT TAIL TG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=5.28 as=6.44 pd=34.64 ps=43.22
+XM1 XP BBP TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=127.6 pd=811.6 ps=892.8
+XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=127.6 pd=811.6 ps=892.8
 
 * regenerative latch
 * ON rises when V(BBP) > V(BBN). Minimum length keeps the thresholds low, since
@@ -39,10 +40,10 @@ XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=121.8 pd=8
 * Widths are four times the first cut's 8 and 4 um, whose threshold mismatch set most
 * of the offset in place (sigma 0.60 mV at ss_cold and 0.71 mV at ss_hot, mean
 * +0.21 mV over 20 samples).
-XM3 OP ON XP VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM4 ON OP XN VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM3 OP ON XP VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=5.28 as=6.44 pd=34.64 ps=43.22
+XM4 ON OP XN VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=5.28 as=6.44 pd=34.64 ps=43.22
+XM5 OP ON VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9
+XM6 ON OP VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.64 as=3.8 pd=17.32 ps=25.9
 
 * reset switches
 * The pair's channel charge pulls XP and XN below VSS as evaluation starts, which
@@ -70,10 +71,4 @@ XLBN2 LB Q VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 XDP DEC QB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN DEC QB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-CWXP XP VSS 5f
-CWXN XN VSS 5f
-CWOP OP VSS 3f
-CWON ON VSS 3f
-CWDEC DEC VSS 5f
 .ends lugmix_comp
