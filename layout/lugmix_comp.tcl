@@ -247,11 +247,10 @@ set cyC 34.3
 set yON 43.4
 set yOP 44.4
 set cyB 49.6
-set cyA 67.4
+set cyA 68.9
 
-# risers in metal3, mirrored about x = 0
+# risers in metal3, mirrored about x = 0 (XP and XN are placed with the pair)
 set xOUT 11.8
-set xX 13.0
 
 # input pair
 #
@@ -261,6 +260,10 @@ set wp 20
 row [list [list DA1 pfet_01v8 $wp 1 2] [list M1A pfet_01v8 $wp 1 20] [list M2A pfet_01v8 $wp 1 20] \
           [list M2B pfet_01v8 $wp 1 20] [list M1B pfet_01v8 $wp 1 20] [list DA2 pfet_01v8 $wp 1 2]] $cyA $gap
 lassign [rowends DA1 DA2] ax1 ax2
+
+# XP and XN come down in the gaps between M1 and M2 parts, between source
+# strips. Over M2A's gates, XP took 1.9 fF more from BBN than XN from BBP.
+set xX [expr {([get M2B x2] + [get M1B x1]) / 2}]
 lassign [rowring n DA1 $ax1 $ax2] ryA1 ryA2
 set yXP [expr {$cyA + 5}]
 set yXN [expr {$cyA - 5}]
@@ -303,13 +306,20 @@ jumper M4 $yOP
 set ygT [expr {[edge MT bottom] - 0.205 - 0.3}]
 jumper MT $ygT
 
-# The tail's drain reaches the pair's sources by two risers, and its source
-# reaches the ring by two more, both pairs mirrored about the gate jumper.
+# The tail's drain rises beside the gate jumper at x = +-1 um and joins on
+# the axis above the ring, and the pair's TAIL bus is reached in the gap
+# between M2A and M2B. Risers at +-1 um all the way up ran over the drains of
+# M2A and M2B only, and gave XN 0.4 fF more than XP to TAIL.
+set yJ [expr {$ryB2 + 0.55}]
+via2 0 $yJ
+via2 0 $cyA
+vwire m3 0 $yJ $cyA 0.3
+hwire m2 -1.0 1.0 $yJ
 foreach side {-1 1} {
     set x [expr {$side * 1.0}]
     via2 $x $yB2
-    vwire m3 $x $yB2 $cyA 0.3
-    via2 $x $cyA
+    vwire m3 $x $yB2 $yJ 0.3
+    via2 $x $yJ
     set x [expr {$side * 2.0}]
     via2 $x $yB1
     vwire m3 $x $yB1 [expr {$ryB2 - 0.235}] 0.3
@@ -499,7 +509,7 @@ set xs1 [expr {[tcl::mathfunc::min {*}$outputs] - 1.0}]
 set xs2 [expr {$lnx1 + 0.3}]
 foreach net {OP ON} { dict lappend reach $net [expr {$xs1 + 1.0}] [tcl::mathfunc::max {*}$outputs] }
 foreach net {SHIELD1 SHIELD2} {
-    dict set reach $net [list $xs1 $xs2]
+    dict set reach $net [list $xs1 $xs2 [expr {[tcl::mathfunc::max {*}$outputs] + 1.0}]]
     via2 $xs2 [dict get $track $net]
 }
 vwire m3 $xs2 [dict get $track SHIELD1] [expr {$lny1 + 0.235}] 0.3
