@@ -29,7 +29,7 @@ XGTN TG EVD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 * 800 um2 a side. At 400 um2 the pair set 0.34 mV of the offset sigma at ss_cold, the
 * largest part. L = 1 um because at ss_cold and 1.62 V the pair sees only about 1.05 V
 * of source-gate voltage and runs in weak inversion. The tail switch grew with the pair,
-* so that the drains charge at the same rate and the decision time stays as it was.
+* so that the drains charge at about the same rate.
 XMT TAIL TG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=5.28 as=6.44 pd=34.64 ps=43.22
 XM1 XP BBP TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=127.6 pd=811.6 ps=892.8
 XM2 XN BBN TAIL VDD sky130_fd_pr__pfet_01v8 W=800 L=1 nf=40 ad=116 as=127.6 pd=811.6 ps=892.8
