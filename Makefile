@@ -77,9 +77,11 @@ crossings: deps rtl layout
 	exit $$status
 
 # whole circuit at typical, then the tests and every configuration's sign-off
-# At most four simulations run at once. On the eight-core machines here eight at
+# At most six simulations run at once. On the eight-core machines here eight at
 # once cost each about twice the CPU time of one alone, and four about 1.25 times.
-JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+# With the DAC and comparator extracted, four at once would bring CI near its 120
+# minutes there, so we take the shorter wall time at some cost in CPU.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 6 ? cores : 6 )))
 
 .PHONY: main test signoff
 

@@ -24,16 +24,19 @@ Vrfn rfnsrc 0 0
 Rrfn rfnsrc rfnb 50
 Crfn rfnb rfn 5p
 
-* code counter, 12 ns a code from 62 ns on
+* code counter, 20 ns a code from 62 ns on
+* The drawn DAC's switches leave a glitch at each major carry that the outputs take
+* about 20 ns to forget, so a code is held 20 ns rather than the 12 ns that served the
+* schematic DAC.
 * Code 0 also holds the first 50 ns, while the output settles from the operating point.
 * Each bit switches 7 ps after the one below it. With the edges of a carry together,
 * the 40 ps step stopped at ss_hot on a timestep too small at the 7 to 8 carry.
-Vd0 d0 0 pulse(0 {vdd} 62n 100p 100p 11.9n 24n)
-Vd1 d1 0 pulse(0 {vdd} 74.007n 100p 100p 23.9n 48n)
-Vd2 d2 0 pulse(0 {vdd} 98.014n 100p 100p 47.9n 96n)
-Vd3 d3 0 pulse(0 {vdd} 146.021n 100p 100p 95.9n 192n)
-Vd4 d4 0 pulse(0 {vdd} 242.028n 100p 100p 191.9n 384n)
-Vd5 d5 0 pulse(0 {vdd} 434.035n 100p 100p 383.9n 768n)
+Vd0 d0 0 pulse(0 {vdd} 62.000n 100p 100p 19.9n 40n)
+Vd1 d1 0 pulse(0 {vdd} 82.007n 100p 100p 39.9n 80n)
+Vd2 d2 0 pulse(0 {vdd} 122.014n 100p 100p 79.9n 160n)
+Vd3 d3 0 pulse(0 {vdd} 202.021n 100p 100p 159.9n 320n)
+Vd4 d4 0 pulse(0 {vdd} 362.028n 100p 100p 319.9n 640n)
+Vd5 d5 0 pulse(0 {vdd} 682.035n 100p 100p 639.9n 1280n)
 
 * test mode off
 Vclk clk 0 0
@@ -47,7 +50,7 @@ X1 vdd vss rfp rfn lop lon ibias vcmref bbp bbn clk test_en d0 d1 d2 d3 d4 d5 de
 
 .save v(bbp) v(bbn)
 .control
-tran 10p 818n 0 40p
+tran 10p 1322n 0 40p
 write dac.raw
 .endc
 .end

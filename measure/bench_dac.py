@@ -10,11 +10,10 @@ from measure.signals import LO_PERIOD
 
 # must match the code counter in benches/dac.sp
 FIRST_END = 62e-9
-SLOT = 12e-9
+SLOT = 20e-9
 CODES = 64
 
-# The last 4 LO periods (1.6 ns) of each slot. The 31 to 32 carry settles slowest, and
-# this window reads it within 0.01 mV of its value at the end of a 15 ns slot.
+# The last 4 LO periods (1.6 ns) of each slot. The 31 to 32 carry settles slowest.
 PERIODS = 4
 
 # Major carries, where the step depends on how well the upper bits match the lower ones.
