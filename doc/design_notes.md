@@ -1304,3 +1304,774 @@ calls, and its times are in the CI cost section above.
 `make main` ran again from a fresh clone of commit 0877088 with an empty HOME. A CI run
 was loading the machine at the same time, so it took 796 s of wall time and 12.5
 CPU-minutes, and it printed the same figures.
+
+## The DAC drawn
+
+layout/lugmix_dac.tcl draws cells/lugmix_dac.spice from the kit's generators, in the
+style of the core's script, and writes build/gds/lugmix_dac.gds in the same Magic run. The
+block is 281 um by 56 um (15,640 um2 by signoff's area figure). It has three parts side by
+side: the unit array, the steering row, and the bit drivers.
+
+### Unit array
+
+Every unit device is the same single-finger nfet_01v8 (W = 0.5 um, L = 12 um), which the
+generator draws 12.58 um wide and 1.38 um tall. The array is 7 columns by 23 rows at a
+13.5 um column pitch and a 1.8 um row pitch. The outer ring of sites (56 units) holds
+dummies with every terminal in metal1 on the tap ring. The 105 sites inside it hold the
+103 units of the schematic and two spare dummies. A p-tap row runs across the array
+between rows 5 and 6 and between rows -5 and -6. Those rows stand 0.6 um further out to
+make room for it, symmetrically, because without the tap rows the middle of the array was
+more than 15 um from a tap (LU.2).
+
+We number columns c = -2 to 2 and rows r = -10 to 10 from the centre. A site on an axis is
+used together with its mirror image, (0, r) with (0, -r), and a site off the axes with all
+four of (+-c, +-r). Every group is therefore symmetric about the centre in both directions,
+and a linear gradient in x or y cancels in every carry and in the unit's ratio to the
+reference. The plan for the upper half is below. The lower half is its mirror image.
+
+| Row | c = 0 (pair) | c = +-1 (quad) | c = +-2 (quad) |
+|---|---|---|---|
+| 10 | XMREF36A (XMREF36B at row -10) | bit 5 | reference |
+| 9 | bit 4 | bit 4 | bit 3 |
+| 8 | reference | reference | bit 5 |
+| 7 | bit 5 | bit 5 | reference |
+| 6 | reference | bit 3 | bit 4 |
+| 5 | bit 4 | reference | bit 5 |
+| 4 | reference | bit 5 | reference |
+| 3 | bit 5 | bit 4 | bit 2 |
+| 2 | reference | reference | bit 5 |
+| 1 | bit 1 | bit 5 | reference |
+
+Row 0 holds, from c = -2 to c = 2, a spare dummy, the fixed unit XMSF, bit 0 (XMS0_0) at
+the centre, the test-mode unit XMST, and a spare dummy. The MSB's 32 units sit in 2 axis
+pairs and 7 quads spread over rows 1 to 10 and all five columns. The fixed and test-mode
+units are single units, so they can't be centred. They sit one column either side of the
+centre, where a gradient moves them least.
+
+Each unit's strips are taken to metal3 tracks over its own column by short metal2 stubs
+at the middle of the unit, and its gate by a via stack on the top gate strap. The tracks
+run down to one metal2 bus a net under the array. In a column the order of tracks is RH,
+IDAC, VSS, then the bit lines from ST to S5, so that the bit lines sit at the drain end
+(S5 nearest) and VSS separates them from IDAC. A track is drawn only in the columns that
+use its net, and only up to the net's top unit there.
+
+`python3 -m layout.dac_centroids` reads every unit's gate (diffusion under poly) back from
+the GDS, checks that every one of the 161 sites has the same gate area and that each group
+has its number of units, and prints each group's gate centroid against the centroid of the
+whole array. tests/test_dac_centroids.py fails on the built GDS above 0.01 um. On the GDS
+of commit fb2c93c every group (the 38 reference devices and bits 0 to 5) reads an offset
+of 0.0000 um in x and y.
+
+### Steering row and drivers
+
+The steering switches stand in one row of L = 0.5 um fingers, W = 0.5 um each as in the
+schematic, to the right of the array with a dummy at each end and their own tap ring.
+From the array outwards the order is XMTO, XMTV, XMCF, then XMP0 and XMN0 up to XMP5 and
+XMN5. Each pair's sources go down to one collector and on to its bus in metal3, each
+device's drains up to a collector and one jog, and each gate out beside its device on
+metal2 to its gate line. OUTP and OUTN are two metal3 buses over the row. Every drain jog
+crosses both of them, and a VSS line in metal3 runs on each side of the pair. The 14
+inverters of the bit drivers and of TEST_EN stand at the far right, NMOS below the gate
+lines and PMOS above them. Their gates and outputs cross between the two rows, so they
+have a p-tap band below the NMOS and an n-tap band above the PMOS rather than rings.
+
+The small bits stand nearest the array, the MSB nearest its drivers. A small bit's node is
+discharged only by its own few units, so every fF on it lengthens the settling after a
+code change (see below).
+
+### Junction areas and the estimated wire loads
+
+The schematic's ad, as, pd and ps were already those of the generators' drawing. For every
+device the extracted netlist (`signoff extract signoff/lugmix_dac.toml lugmix_dac`,
+commit fb2c93c), summed over the fingers that Magic splits a device into, gives the same
+figures as cells/lugmix_dac.spice. The schematic is therefore unchanged apart from a line
+that says so. No device size changed.
+
+| Device | ad (um2) | as (um2) | pd (um) | ps (um) |
+|---|---|---|---|---|
+| Unit sink or reference (W = 0.5, L = 12) | 0.145 | 0.145 | 1.58 | 1.58 |
+| XMP5 or XMN5 (W = 16, nf = 32) | 2.32 | 2.465 | 25.28 | 26.86 |
+| XMP4 or XMN4 (W = 8, nf = 16) | 1.16 | 1.305 | 12.64 | 14.22 |
+| XMP0, XMN0, XMCF, XMTO, XMTV | 0.145 | 0.145 | 1.58 | 1.58 |
+| Driver NMOS (W = 0.5) | 0.145 | 0.145 | 1.58 | 1.58 |
+| Driver PMOS (W = 1) | 0.29 | 0.29 | 2.58 | 2.58 |
+
+The estimated wire loads CWS5 and CWREF (10 fF each on S5 and IDAC) have left the cell,
+since the extracted netlist carries the wiring.
+
+### The DAC alone: dac_step
+
+benches/dac_step.sp feeds IDAC from a 24.8 uA source, holds OUTP and OUTN at 1.1 V through
+1.6 kohm each (about the mixer's own load), keeps TEST_EN low, and sweeps every code from 0
+to 63 in one DC sweep. measure/bench_dac_step.py takes the differential sink current
+I(OUTN) - I(OUTP) at each code and divides every step by the mean step,
+(I(63) - I(0)) / 63. It prints the largest step (`step_units`, the row's figure), the
+smallest, the 15-16, 31-32 and 47-48 carries, and the mean step in uA. It fails when the
+current falls with the code, when the sweep is not codes 0 to 63 in order, and on a
+missing or garbled raw file (tests/test_bench_dac_step.py).
+
+The row dac_step_units in signoff/lugmix_dac.toml allows at most 1.02 units. Without
+mismatch the drawn DAC's steps are one unit to within 0.003 % at all three corners, while
+any unit wired to the wrong bit reads about 2 units. The whole circuit's dac_step limit
+(3 mV against 2.14 mV a step, about 1.4 units) keeps the rest of the margin for mismatch.
+
+`signoff sim -j 1 signoff/lugmix_dac.toml dac_step --corner C`, commit fb2c93c, extracted
+DAC (commit a86374a, which only rewrote the deck's bit sources, reads the same at tt):
+
+| Figure | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| step_units (row, at most 1.02) | 1.0000175 | 1.0000003 | 1.0000118 |
+| step_smallest_units | 0.9999653 | 0.9999995 | 0.9999760 |
+| carry_15_units | 1.0000032 | 0.9999999 | 1.0000022 |
+| carry_31_units | 1.0000165 | 1.0000003 | 1.0000118 |
+| carry_47_units | 1.0000048 | 1.0000001 | 1.0000033 |
+| mean_step_ua | 1.35945 | 1.35621 | 1.36079 |
+| Wall time of the run | 8.1 s | 12.0 s | 8.4 s |
+
+The schematic at tt (`--schematic`, same commit) gives 1.0000195 units and the same mean
+step, so the wiring does not move the static steps.
+
+#### A transient counter was dropped
+
+The first dac_step ran a binary counter from pulse sources, 20 ns a code, and averaged the
+last 5 ns of each slot. It took 34 s at tt, and the steps read 0.966 to 1.026 units because
+the output had not settled. Then each code got its own `op` after an `alter` of the D
+sources, which took 27 s because ngspice started every operating point afresh with gmin
+stepping. The bench now forms D0 to D5 from one swept source (`dc vcode 0 63 1`) through
+behavioural sources, which drive only the inverter gates of the bit drivers, and each point
+starts from the one before.
+
+### DRC and a coupling on the first cut
+
+The first cut (commit 5907285) matched LVS at once but failed DRC:
+
+| Rule | Count | Cause | Fix |
+|---|---|---|---|
+| LU.2 (Magic) | 70 | the middle of the array more than 15 um from a tap | a p-tap row across the array on each side of the middle, rows beyond it 0.6 um further out |
+| m1.6 (KLayout), met1.6 (Magic) | 28, 84 | the drivers' unused gate contact pads (0.067 um2 of metal1) | each pad grown to 0.099 um2 |
+
+In the same cut OUTN had 7.4 fF to the VDD gate line just above it and OUTP only 0.6 fF,
+while OUTP saw more of the ring below. A VSS line in metal3 on each side of the two
+buses now gives both about 21 fF to VSS and under 1 fF to VDD.
+
+### The planted layout fault
+
+tests/faults/dac_msb_units_on_bit4.patch plans the axis pair of MSB units at rows 3 and
+-3 as bit 4, so bit 5 keeps 30 units and bit 4 gets 18. It applies with `git apply
+--check`. In a copy of the tree with the patch applied and the script run, `signoff
+extract signoff/lugmix_dac.toml lugmix_dac` failed: "XMS4_0 is nfet_01v8 W=8 L=12 in the
+schematic and W=9 L=12 in the layout; XMS5_0 is nfet_01v8 W=16 L=12 in the schematic and
+W=15 L=12 in the layout".
+
+### Sign-off run
+
+`signoff run signoff/lugmix_dac.toml -j 1` on commit 9776257 ended SIGNOFF PASS. DRC
+(the KLayout deck and Magic) found no violation, LVS matched 146 devices and 12 ports,
+the row passed at all three corners, and the planted fault was caught by LVS.
+
+| Figure | Value |
+|---|---|
+| LVS | 146 devices and 12 ports match |
+| lugmix_dac.area_um2 | 15,640 |
+| lugmix_dac.wiring_fF | 1,039 |
+| dac_step_units at tt / ss_cold / ff_cold | 1.0000170 / 1.0000003 / 1.0000123 |
+| Planted fault dac_msb_units_on_bit4 | caught by lvs |
+
+## Settling of the drawn DAC at a major carry
+
+With the drawn DAC of commit a86374a in the whole circuit, the dac bench read a step of
+3.21 mV at tt against 2.16 mV on the schematic DAC, and missed the 3 mV limit. We had put
+this down to IDAC's coupling to the bit nodes. The runs below show that the gate lines
+of the steering switches set the carry error, and that IDAC's coupling does not. The
+gate lines are now drawn so that neighbours move the same way at a major carry, and the
+step at tt is 2.51 mV. At ss_hot the drawn DAC still misses the limit (3.27 mV against
+2.44 mV on the schematic).
+
+### How it was measured
+
+The counter deck of the earlier notes (not part of the project) feeds the DAC as
+dac_step does and counts from 0 to 63 at 20 ns a code. It ran as `signoff sim -j 1
+CONFIG counter --corner tt` from a scratch configuration with the DAC's corners. For
+every code change we take the differential current 19.9 ns into the slot as final, and
+read the last time that the current is more than 0.1 or 0.01 unit (1.359 uA) away from
+it. IDAC's dip is now the lowest value that IDAC reaches in the slot, against its value
+just before the change.
+
+Note that the earlier notes read the dip 1 ns after the change. The schematic's dip
+reaches 1.30 mV at 0.3 ns and is over by 0.75 ns, so their 0.03 mV was a reading after
+its recovery.
+
+The whole circuit ran in a scratch copy of the tree in which only lugmix_dac was given
+its layout key in signoff/lugmix.toml (`signoff sim -j 1 signoff/lugmix.toml dac
+--corner C`, about 5 minutes at tt).
+
+### IDAC's coupling is not the cause
+
+Each trial changed one kind of shape in a scratch copy of layout/lugmix_dac.tcl and was
+read with `signoff extract signoff/lugmix_dac.toml lugmix_dac`. LVS matched in every
+one.
+
+| Trial | IDAC to S5 (fF) | IDAC to all bit nodes (fF) |
+|---|---|---|
+| Drawing of a86374a | 19.0 | 52.1 |
+| Unit gates contacted at the top only (`botc 0`) | 16.1 | 42.0 |
+| Same, with a metal2 VSS strip over every gate strap | 12.3 | 28.0 |
+| Same, with a VSS line between the IDAC and S5 buses | 9.4 | 24.7 |
+| Same, with a metal2 VSS sheet over each column, cleared 0.3 um round every other net | 8.9 | 19.0 |
+
+About 13 fF came from the bottom gate straps and from the metal3 tracks over the top
+straps, and 3 fF from the IDAC and S5 buses side by side. The rest, about 0.3 fF a
+unit, sits at the unit itself, between its drain strip and the end of its own gate.
+
+With the full sheet the counter deck read an IDAC dip of 1.26 mV at the 31-32 carry,
+the schematic's figure, but the output settled no faster (5.32 ns to 0.1 unit at worst),
+and the error at the 31-32 carry was the same 14 to 19 units from 0.5 to 1.5 ns. IDAC's
+dip lowers every unit's current alike, which cancels in the differential output at
+code 32. The sheet also added 26 fF from S5 to VSS, so it was dropped.
+
+To find what does matter, we added groups of the extracted capacitances to the
+schematic DAC in scratch copies and ran the whole circuit's dac bench at tt.
+
+| Schematic DAC with | step_mv | carry_31_mv |
+|---|---|---|
+| Nothing added (earlier run, not repeated) | 2.16 | |
+| S0 to S5 to VSS (26.9 fF on S5 down to 4.1 fF on S0) | 2.186 | 2.186 |
+| S0 to S5 to IDAC (19.0 fF on S5 down to 1.7 fF on S0) | 2.182 | 2.182 |
+| Gate lines to OUTP and OUTN (4.4 fF from DB5 and DT5, less for the lower bits) | 2.171 | 2.171 |
+| Each gate line's whole wiring, to VSS (32 to 43 fF a line) | 2.352 | 2.352 |
+| Gate line to gate line (188 fF in all) | 2.301 | 2.301 |
+| Gate lines' and bit nodes' whole wiring, to VSS | 2.418 | 2.418 |
+
+Only the gate lines move the step. In the drawing every neighbour in the channel of
+gate lines swung against the other at a carry (DT0 beside DB0, DB0 beside DT1, and so
+on), which doubles the effect of 10 to 16 fF between them. With slow edges, DB5 has
+fallen before DT5 has risen, and for about 1 ns at tt both MSB switches are nearly off.
+S5 then falls from 0.954 V to 0.699 V and recovers in 2 to 3 ns, which the baseband's
+2 pF holds into the next code as a one-sided glitch of about 20 unit-ns. In the
+schematic the same dip of S5 is over in 0.5 ns.
+
+### What was changed
+
+| Commit | Change |
+|---|---|
+| 09cceb9 | Gate lines 0.3 um wide at a 1.8 um pitch (0.5 um at 0.9 um before). The channel still ends below the top of the array, so the block keeps its 15,640 um2. |
+| 748f7c0 | The DT lines of bits 0 to 4 placed together, and their DB lines together, so that at a major carry neighbours move the same way |
+| 9776257 | TT and TB, which stand still in normal use, between the groups, and VDD on top: DT0 to DT4, TT, DB0 to DB4, DT5, TB, DB5, VDD from the steering row upwards |
+
+A second trial (botc 0 at the units, bit tracks at 0.3 um, and a VSS line between every
+two buses under the array) took S5 to S4 from 28.5 to 16.6 fF but S5 to VSS from 26.9 to
+41.5 fF, and read 3.3767 mV in the whole circuit at tt. It was dropped.
+
+### Results
+
+Whole circuit, dac bench, lugmix_dac extracted and every other block but the core from
+its schematic:
+
+| Drawing | Corner | step_mv | carry_15_mv | carry_31_mv | carry_47_mv | step_min_mv |
+|---|---|---|---|---|---|---|
+| Schematic DAC (earlier run, not repeated) | tt | 2.16 | | | | |
+| a86374a | tt | 3.2064 | 2.9448 | 3.2064 | 2.7294 | 1.1213 |
+| 09cceb9 | tt | 2.9225 | 2.6831 | 2.9225 | 2.5345 | 1.3934 |
+| 748f7c0 | tt | 2.6235 | 2.3918 | 2.6235 | 2.2824 | 1.6700 |
+| 9776257 | tt | 2.5074 | 2.3756 | 2.5074 | 2.2639 | 1.7993 |
+| Schematic DAC | ss_hot | 2.4444 | 2.3877 | 2.4444 | 2.3794 | 2.1844 |
+| 748f7c0 | ss_hot | 3.5358 | 2.9121 | 3.5358 | 2.7182 | 1.2484 |
+| 9776257 | ss_hot | 3.2729 | 2.8767 | 3.2729 | 2.6773 | 1.5256 |
+
+The drawn DAC is under the 3 mV limit at tt and still misses it at ss_hot, by 0.27 mV at
+the 31-32 carry.
+
+Counter deck at tt:
+
+| Figure | Schematic | a86374a | 9776257 |
+|---|---|---|---|
+| Worst time to stay within 0.1 unit | 1.25 ns (31-32) | 5.02 ns (7-8) | 4.32 ns (39-40) |
+| Worst time to stay within 0.01 unit | 19.8 ns (15-16) | 8.32 ns (12-13) | 7.62 ns (4-5) |
+| IDAC dip at the 31-32 carry | 1.30 mV | 2.97 mV | 2.48 mV |
+| IDAC dip at the 15-16 / 47-48 carries | 0.49 / 0.50 mV | 0.90 / 1.13 mV | 0.96 / 1.12 mV |
+
+The schematic's slow tail to 0.01 unit is a drift of under 0.008 unit over the slot,
+not a settling after the edge.
+
+On 9776257 `signoff run signoff/lugmix_dac.toml -j 1` ended SIGNOFF PASS: DRC clean in
+Magic and the KLayout deck, LVS matched, and the planted fault caught by LVS.
+dac_step_units reads 1.0000170 at tt, 1.0000003 at ss_cold and 1.0000123 at ff_cold,
+and every group's gate centroid still reads an offset of 0.0000 um.
+
+### Wiring capacitance of the main nets
+
+Total wiring capacitance of each net, to every other net (`signoff extract
+signoff/lugmix_dac.toml lugmix_dac`).
+
+| Net | a86374a (fF) | 9776257 (fF) |
+|---|---|---|
+| OUTP | 51.4 | 51.3 |
+| OUTN | 49.5 | 49.5 |
+| IDAC | 437.2 | 437.2 |
+| S5 | 90.8 | 90.8 |
+| S0 | 18.7 | 18.7 |
+| DB5 / DT5 | 38.0 / 32.0 | 38.4 / 28.7 |
+| DB4 / DT4 | 38.1 / 35.0 | 32.1 / 25.4 |
+| DB0 / DT0 | 42.0 / 39.3 | 28.8 / 28.0 |
+| VSS | 658.7 | 704.3 |
+| All wiring | 1,094 | 1,039 |
+
+Between each bit's DB and DT lines there is now 0.9 fF, against 5.0 to 15.7 fF before.
+IDAC's coupling to the bit nodes is unchanged (19.0 fF to S5, 52 fF in all), and so
+are OUTP to OUTN (13.1 fF) and each MSB gate line to its own output (4.4 fF).
+
+### Still open
+
+The step at ss_hot is over the limit. Most of each low bit's gate line is now its
+wiring to VSS and the drivers' own vertical wires, on inverters of W = 0.5 and 1 um.
+Faster edges need either stronger drivers for the switches (a change of the schematic
+and of the drivers' drawing) or a driver whose DT and DB outputs switch together rather
+than one after the other. The IDAC follower was not taken, because IDAC's dip is not
+what sets the step.
+
+### The dac bench's code slot
+
+The glitch at a major carry decides how long the whole circuit's dac bench must hold a
+code. With the drawn DAC of commit 9776257 in the whole circuit at ss_hot, and only the
+slot changed (`signoff sim -j 1 signoff/lugmix.toml dac --corner ss_hot` on scratch copies
+of main, the DAC and the comparator extracted):
+
+| Slot a code | step_mv | carry_15_mv | carry_31_mv | carry_47_mv | step_min_mv | CPU (s) |
+|---|---|---|---|---|---|---|
+| 12 ns | 3.2729 | 2.8767 | 3.2729 | 2.6773 | 1.5256 | |
+| 16 ns | 2.7123 | 2.5593 | 2.7123 | 2.4855 | 2.0369 | 495 |
+| 20 ns | 2.4913 | 2.4336 | 2.4913 | 2.4114 | 2.2458 | 572 |
+| 24 ns | stopped: timestep too small at 182 ns | | | | | |
+
+The 12 ns figure is from the run on the DAC of commit 9776257 with only the DAC
+extracted. With every block as a schematic (`--schematic`), the 20 ns slot reads 2.3986 mV
+with every carry within 0.01 mV of the mean step of 2.3894 mV. On the drawn DAC the
+31-32 carry still reads 0.13 mV above its mean step of 2.3646 mV at 20 ns, so the bench
+still reads the largest step a little high. The bench now holds each code for 20 ns, which
+keeps the dac_step row on the DAC's static steps within about 0.1 mV and costs about
+twice the CPU of the 12 ns deck. The 24 ns deck stopped on a timestep too small where
+the edges of d0 and d1 fall 7 ps apart, so a longer slot needs its own look at the edges.
+Drivers that switch a bit's two gates together would remove the glitch itself and let the
+slot come back to 12 ns.
+
+## Comparator offset, second pass
+
+In CI's trim runs the largest residuals each come from one wrong decision on an input of
+0.2 to 0.7 mV, so the comparator's offset sets the residual's tail. In place it was sigma
+0.490 mV at ss_cold and 0.538 mV at ss_hot, with means of -0.051 and -0.038 mV (commit
+2490626, see "Comparator offset bench on the final design"). We aimed for sigma at most
+0.4 mV and a mean within 0.15 mV at both corners.
+
+### What set the offset
+
+To find the devices behind it we used a scratch bench of the comparator alone, outside the
+repository: 40 copies of cells/lugmix_comp.spice in one deck at ss_cold (1.62 V, -20 C),
+each fed at 0.42 V through 180 ohm and 2 pF (the buffer's output resistance at ss_cold,
+from an AC run of lugmix_buf), with the threshold of every copy found by eight halvings of
+a +-3 mV bracket. The kit's mismatch term divides by sqrt(l w mult), and mult reaches no
+other model parameter, so giving a device mult=1e12 switches its mismatch off and leaves
+it electrically as it was. One group at a time kept its mismatch (seed 11, the same 40
+draws in every run):
+
+| Devices with mismatch | Offset sigma (mV) | Mean (mV) |
+|---|---|---|
+| all | 0.439 | -0.064 |
+| input pair XM1, XM2 | 0.344 | -0.130 |
+| latch XM3 to XM6 | 0.144 | 0.040 |
+| reset switches XR1, XR2 on XP and XN | 0.277 | 0.023 |
+| reset switches XR3, XR4 on OP and ON | 0.012 | -0.001 |
+| tail, clock gate, buffers, SR latch | 0.012 | 0.000 |
+
+The pair was expected. The reset switches on XP and XN were not. RST drove both the tail
+and these switches, so for a moment as RST fell the pair's current flowed through the
+closing switches, and the switches' mismatch decided how XP and XN started.
+
+### What was changed
+
+- The tail now has its own gate TG, which is RST delayed by two inverters (XGDP/XGDN and
+  XGTP/XGTN), so the tail turns on only after the switches have opened. XR1 and XR2 then
+  still gave 0.175 mV. The pair's channel charge pulls XP and XN a few hundred mV below
+  VSS as the tail turns on, which turns XR1 and XR2 on backwards until the drains recover.
+  At W = 8 um, L = 0.5 um (4 um2 against 0.6 um2) they give 0.053 mV. W = 4 um, L = 1 um
+  gave 0.037 mV but resets XP and XN about three times more slowly, so we kept L = 0.5 um.
+- The input pair doubled to W = 800 um, L = 1 um a side, and the tail switch XMT to
+  W = 32 um with it, so that the drains still charge at the same rate.
+- Every logic device is now one finger of at least 2 um (the NMOS were 0.5 and 1 um), which
+  leaves room over each diffusion for a supply bus and a signal contact in the drawing.
+
+On the scratch bench the final schematic gives sigma 0.317 mV and a mean of -0.056 mV over
+the same 40 draws, and the slowest decision in the last halving (inputs within about
+0.02 mV of each threshold) takes 8.2 ns.
+
+### In place
+
+`signoff sim signoff/mismatch/lugmix.toml comp_offset --corner ss_cold --samples 20 -j 1`
+and the same at ss_hot, on commit a15135f (final sizes, schematic of the comparator):
+
+| Corner | Before, 2490626: sigma / mean (mV) | Now, a15135f: sigma / mean (mV) | Decisions now (ns) |
+|---|---|---|---|
+| ss_cold | 0.490 / -0.051 | 0.446 / +0.023 | 5.6 to 9.4 |
+| ss_hot | 0.538 / -0.038 | 0.549 / +0.003 | 3.9 to 4.4 |
+
+The aim of sigma at most 0.4 mV is not met in place. Alone, the comparator went from
+0.439 to 0.317 mV, but in place sigma barely moved, so something outside the comparator's
+own devices now sets most of it. A likely cause, not checked, is the pair's kickback. As
+CLK falls the pair draws its channel charge from BBP and BBN (a 45 mV common-mode step in
+the comparator bench, twice what the 400 um2 pair drew), and the two followers' own
+mismatch turns part of that step into a differential one just as the decision starts.
+The next step is a run of the in-place bench with the buffer's mismatch off, or the
+pair back at 400 um2 with the delayed tail and the longer reset switches kept, which
+alone would give about 0.38 mV on the scratch bench. The worst settling_mv in place was
+0.027 mV (ss_hot), so the larger input capacitance does not disturb the settled input.
+
+### Input capacitance
+
+The small-signal capacitance at 5 MHz into BBP, from an AC run of the comparator alone at
+0.42 V with BBN 10 mV lower. Normal mode is TEST_EN low. In test mode the gate
+capacitance moves every cycle between its value in reset (CLK high, which is the same as
+normal mode, since the tail is off in both) and its value after a decision, when XP and XN
+have risen to the tail and the pair's channels are fully formed.
+
+| Corner | State | First cut (6b9845f) | Now, schematic | Now, extracted |
+|---|---|---|---|---|
+| ss_cold | normal mode, or reset | 0.63 pF | 1.25 pF | 1.38 pF |
+| ss_cold | decided | 2.57 pF | 5.13 pF | 5.26 pF |
+| tt | normal mode, or reset | 0.60 pF | 1.20 pF | 1.32 pF |
+| tt | decided | 2.94 pF | 5.87 pF | 6.00 pF |
+
+BBN is the mirror image in the schematic, and its extracted wiring is 3.8 fF lower than
+BBP's. In normal mode the 1.3 pF sits beside the next stage's 2 pF behind about 180 ohm,
+a pole near 270 MHz, far above the 5 MHz output. In test mode the pair pulls its channel
+charge from BBP and BBN as CLK falls. In the comparator bench that moves both inputs up by
+about 45 mV in common, and they settle again well before the next CLK fall.
+
+## The comparator drawn
+
+layout/lugmix_comp.tcl builds the cell from the kit's generators and writes
+build/gds/lugmix_comp.gds in the same Magic run. From the bottom up it has:
+
+- sixteen metal2 tracks for the logic, under two rows of one-finger logic devices (PMOS on
+  the left, NMOS on the right), each strip and gate dropping to its track in metal3;
+- the latch NMOS and the reset switches (DC1 R1 R3 M5 | M6 R4 R2 DC2) in a p-ring, with an
+  n-well ring on VDD round it;
+- the latch PMOS and the tail switch (DB1 M3 MT M4 DB2);
+- the input pair, ABBA with a dummy at each end (DA1 M1A M2A M2B M1B DA2), 20 fingers of
+  20 um a part.
+
+Every analog row is mirror-symmetric about x = 0. A single-finger device is mirrored by
+swapping the nets of its strips. XP, XN, OP and ON have their own segments on the left and
+right halves at the same heights, and each pair rises in metal3 at mirrored positions
+(XP and XN at +-26.6 um, in the gaps between the M1 and M2 parts, OP and ON at +-11.8 um).
+CLK goes only into the clock gate in the logic rows. RST rises on the axis in metal3 to
+the reset switches' gate line, and TG on the axis in metal4 to the tail's gate. The gate
+centroids of XM1 and XM2 read back from the GDS (the core's part_centroids.part_gates)
+are both at (0, 68.9) um, with 800 um2 of gate each.
+
+The reset switches' drains (XP, XN) go below VSS as evaluation starts, so the row holding
+them has its own p-ring on VSS and an n-well ring on VDD outside it, which takes up the
+electrons that the forward-biased drains inject. In the extracted comparator bench
+(`signoff sim signoff/lugmix_comp.toml comp_decision --corner ss_cold`) XP and XN reach
+-270 mV at ss_cold (2 ns after the CLK fall, back above -50 mV after 3.1 ns), -458 mV at tt and -544 mV at ff_cold.
+
+### Wiring asymmetry that the extraction found
+
+The first drawing that passed LVS decided wrongly at +1 mV at every corner. With no
+mismatch at all its threshold was over 1 mV. ON took 3.4 fF from RST and OP almost none,
+because the ON track in the logic channel lay beside the RST track, and RST falling at the
+start of evaluation pulled ON down. We measured the threshold of the extracted comparator
+with mismatch off (the scratch bench above with one copy) after each fix:
+
+| Change | Offset at ss_cold (mV) |
+|---|---|
+| OP and ON tracks between two VSS shields | 0.123 |
+| output buffers moved to the end of the logic rows, VDD shields beside the OP/ON crossing | 0.381 |
+| tail risers joined on the axis, XP and XN risers in the gaps between source strips | 0.205 |
+| shields run over the whole length of the OP and ON tracks | 0.076 |
+
+The second step balanced OP's and ON's coupling to TG (0.98 against 0.44 fF before), which
+had been hiding part of the others. Two tail risers at +-1 um had run over the drains of
+M2A and M2B only, and gave XN 0.4 fF more than XP to TAIL. The shields had first stopped
+at the NMOS row, so over that row ON still lay two tracks from RST. On the final drawing
+(f561458) the threshold with mismatch off is 0.076 mV at ss_cold and 0.158 mV at ss_hot.
+What is left is mainly a load difference: XN carries 0.32 fF (0.24 %) more than XP, most
+of it to VSS, and its source was not found.
+
+### Extracted wiring capacitance
+
+Totals of every capacitor on the net in build/extracted/lugmix_comp.spice (f561458). XP and
+XN include 52.7 fF to TAIL and 48 fF to their own gate between the pair's 20 um strips.
+
+| Net | Wiring (fF) |
+|---|---|
+| XP / XN | 133.8 / 134.1 |
+| OP / ON | 41.3 / 41.6 |
+| TAIL | 238.5 |
+| CLK | 14.6 |
+| RST / TG | 25.4 / 23.1 |
+| BBP / BBN | 127.4 / 123.6 |
+| DEC | 14.2 |
+
+### Decision time
+
+benches/comp_decision.sp runs the comparator alone at 0.42 V common mode, inputs through
+180 ohm with 2 pF, CLK from 50 ohm with 100 ps edges, TEST_EN high and 10 fF on DEC. Three
+cycles at -1, +1 and -1 mV make DEC change in the second and third. The row
+comp_decision_time takes the slower of the two, from the CLK fall to DEC crossing VDD/2,
+and a DEC of the wrong sign at the CLK rise prints 1000 ns. Its bound is 12.5 ns, half of
+the 25 ns low phase, so that an input a few tens of times smaller still decides before the
+controller reads DEC.
+
+`signoff run signoff/lugmix_comp.toml -j 1` on commit 86523df ended SIGNOFF PASS (DRC
+clean in Magic and KLayout, LVS matched, 9,761 um2). It ran with one job because the
+ss_hot in-place run still held the other ngspice slot.
+
+| Corner | comp_decision_time (ns) |
+|---|---|
+| tt | 3.41 |
+| ss_cold | 8.22 |
+| ff_cold | 2.40 |
+
+### The extracted comparator in place
+
+`signoff sim -j 1 signoff/mismatch/lugmix.toml comp_offset --corner ss_cold --samples 0`,
+on a copy of main with the comparator of commit f561458 given its layout key, read an
+offset of +0.117 mV on the nominal sample (bracket 0.078 mV), with a decision time of
+9.24 ns. The earlier drawing, before the OP and ON shields, had read +1.289 mV on the same
+bench, and the trim bench at tt then made a wrong decision on +1.50 mV. The 20-sample
+runs of `make mismatch` on the extracted DAC and comparator have not been run yet.
+
+## Every drawn block built by make layout
+
+`make layout` now runs Magic on every `layout/lugmix_*.tcl` and writes `build/gds/CELL.gds`
+with the script's log beside it (`build/gds/CELL.log`). Each GDS is deleted and rebuilt on
+every call, because a planted layout fault edits a script and the fault's `build = "make
+layout"` must see the edit. A script that stops on a Tcl error, or ends without writing
+its GDS, fails the target and prints the end of its log. We checked both on a scratch
+script (one that only quits, and one with an unknown command before `gds write`). Note
+that Magic stops reading a script at its first Tcl error but still exits 0, so the test
+for a non-empty GDS is what catches it.
+
+`make layout-png` draws `doc/CELL_layout.png` for every drawn block with
+`doc/plot_layout.py CELL`. The picture used to take its shape from KLayout's window, so
+the core came out 1600 by 1600 pixels and a long block such as the DAC was drawn small in
+a square. It now takes its shape from the cell's own extent plus 2 %, with the longer side
+at 1600 pixels. The core's picture is now 1600 by 1385 and the early DAC script's
+1600 by 366.
+
+`.ci/run` now gives `doc/bench_cost.py` every `build/signoff/lugmix*/` folder, so the cost
+table also lists the DAC's and the comparator's own configurations once they exist.
+
+## The drawn DAC and comparator in the configurations
+
+`signoff/lugmix.toml`, `signoff/mismatch/lugmix.toml` and
+`signoff/crossings/lugmix_crossings.toml` now give lugmix_dac and lugmix_comp their
+layout keys (`build/gds/lugmix_dac.gds`, `build/gds/lugmix_comp.gds`), so every
+whole-circuit row simulates both blocks extracted. The crossings' trim bench already had
+the 60 minutes of `signoff/lugmix.toml`. The keys need both layout scripts in the tree,
+since `make layout` then builds every GDS that the configurations name.
+
+We tried it on a scratch copy of this tree with the early scripts and schematics copied in
+(the DAC's from commit 852ee5f and an early comparator script that was never committed). `make layout` built all three GDS, and `signoff extract` matched both blocks in
+all three configurations, in 6 s for the DAC and 3 s for the comparator. The extracted
+comparator keeps the schematic's internal nets (op, on, xp, xn, rst), so the trim and
+offset benches still probe `x1.xcomp.op` and `x1.xcomp.on`.
+
+`signoff sim signoff/lugmix.toml dac --corner tt` with only the DAC extracted missed
+dac_step. The 31 to 32 carry read 4.10 mV against 2.16 mV on the schematic (limit 3 mV),
+and every major carry read 2.9 to 3.5 mV. The LO-period means show why. At each major
+carry the output dips far past its new level (at 32 from +1.7 mV to -14.7 mV) and is
+still recovering at the end of the bench's 12 ns slot (at 32 it reads -2.09 mV and is
+still moving by 0.2 mV a period). The schematic DAC settles inside the slot. The range
+read +64.44 and -70.46 mV (at least 50 mV), and step_min_mv 0.254 mV. This is the DAC
+script as it stood then. The slow recovery after a carry is taken up in "Settling of the
+drawn DAC at a major carry" above.
+
+The comparator's offset bench in the mismatch configuration also ran on the extracted
+comparator (`signoff sim -j 1 signoff/mismatch/lugmix.toml comp_offset --corner ss_cold
+--samples 0`). It read an offset of +1.289 mV on the nominal sample, bracketed to
+0.078 mV, with a decision time of 8.50 ns, which agrees with the wrong decision in the trim
+run at tt above. The crossings' trim bench ran on both extracted blocks too
+(`signoff sim -j 1 signoff/crossings/lugmix_crossings.toml trim --corner ss_cold_rc_low
+--samples 0`): code 32, 0.39383 mV before and after trim, settling_mv 0.0033165 and no
+wrong decision, but decision_ns was 13.16 ns, against 5.5 ns for the schematic comparator
+at ss_cold.
+
+The DAC's feed bench (`dac_unit`, in the mismatch configuration) reads the DAC's device
+currents by their schematic names. The extracted DAC renumbers its devices, so the bench
+stops with "no such device or model name m.x1.xdac.xmsf...". It must be run with
+`--schematic`, which the configuration now says beside the bench, and then it reads a
+unit of 0.6789 uA at tt.
+
+### The extracted blocks double the trim bench's cost
+
+The early scripts also showed what extraction will cost CI. We ran the trim deck of commit
+e8ee173 at ss_cold on the nominal sample with the DAC and the comparator schematic, and
+with them extracted, one or both (`signoff sim -j 1 --out DIR CONFIG trim --corner ss_cold
+--samples 0`, the one-block configurations being scratch copies of `signoff/lugmix.toml`
+with one `[[cell]]` entry taken out). The runs went two at a time beside other
+simulations, so the CPU seconds are rough, but ngspice's own split of its time agrees
+with them.
+
+| Blocks extracted | MOS instances | Equations | Time points | Device load time (s) | CPU (s) |
+|---|---|---|---|---|---|
+| core only | 377 | 2007 | 14620 | 63.8 | 91.7 |
+| core and DAC | 557 | 2909 | 14699 | 141.9 | 204.1 |
+| core and comparator | 498 | 2614 | 15159 | 121.3 | 171.9 |
+| core, DAC and comparator | 674 | 3494 | 15159 | 137.4 | 195.5 |
+
+The figures moved little (untrimmed and residual 0.49349 mV against 0.49424 mV, settling_mv
+0.009725 mV against 0.0073639 mV, same code), but decision_ns rose from 5.55 to 7.74 ns with
+the drawn comparator. The time points hardly change. The cost is in the device
+evaluations, because the extracted DAC carries its ring of dummies and the drawn devices
+come back finger by finger (the comparator's 37 schematic devices extract as 154, the
+DAC's 146 as 322). Note that the three extracted runs did not share the same load, which
+is why one block alone can read dearer than both. At about twice the CPU a sample, the
+trim bench's 44 runs would cost CI roughly 170 reference units even with the shorter
+steps, unless the drawn blocks extract with fewer devices.
+
+### The later scripts
+
+The same check ran once more on a fresh scratch copy of commit 381cf0d with the DAC's files
+of commit a86374a and the comparator's of commit f561458 (layout script and schematic of
+each). `make layout` built the three GDS and both blocks matched. At tt
+(`signoff sim -j 1 signoff/lugmix.toml trim --corner tt --samples 0`) the search ended on
+code 32 with no wrong decision: 0.42982 mV before and after trim, settling_mv 0.0025167 mV,
+decision_ns 3.74 ns, 14151 time points. The dac bench at tt (`signoff sim -j 1
+signoff/lugmix.toml dac --corner tt`, both blocks extracted) still missed dac_step at
+3.2654 mV on the 31 to 32 carry, with the other major carries at 2.49 to 2.99 mV,
+step_min_mv 1.064 mV and the range +65.28 and -69.56 mV.
+
+## Wrong decisions in the trim search
+
+The trim bench now counts, in every sample, the search steps whose DEC disagrees in sign
+with the settled comparator input of that step (DEC high means the input is positive).
+It prints the count as `wrong_decisions` and, when there is one, the largest such input
+as `wrong_input_mv`. The settled input is the one the bench already fits for
+`settling_mv`, so nothing new is simulated. No row reads either figure, and no other
+figure changed (the runs below print the same digits as before). An input of exactly zero
+has no right answer and is never counted.
+
+The early comparator script already shows what the count is for. With the extracted DAC
+and comparator at tt (`signoff sim -j 1 signoff/lugmix.toml trim --corner tt --samples 0`
+on a scratch copy of this tree with the DAC script of commit 852ee5f and the comparator
+script as it stood at 15:57 UTC), the search read DEC low at code 33 on an input of
++1.50 mV and ended on 33, so the residual was 2.57 mV where 32 gives about -0.64 mV.
+
+| Step | Code | Settled input (mV) | DEC |
+|---|---|---|---|
+| 1 | 32 | -0.641 | low |
+| 2 | 48 | 33.62 | high |
+| 3 | 40 | 16.49 | high |
+| 4 | 36 | 7.93 | high |
+| 5 | 34 | 3.64 | high |
+| 6 | 33 | 1.501 | low (wrong) |
+
+That is a nominal sample, without mismatch, so the drawn comparator had an offset of more
+than 1.5 mV of its own at that point.
+
+## Trim steps end once the latch has decided
+
+Each search step ran to 50.2 ns, just past the CLK rise at 50 ns where DEC is read, though
+the latch decides 1.6 to 6 ns after CLK falls at 30 ns. Nothing after the decision is
+measured except DEC itself and the latch split that gives `decision_ns`. A step now
+pauses at the first time point where OP or ON passes 0.8 VDD (`stop when
+v(x1.xcomp.op) > ...`, and the same for ON), and ends 1 ns later (`stop when time = T` and
+`resume`). DEC is read there. DEC settled within 0.08 ns of the 0.8 VDD crossing at ss_cold
+and ss_hot, and the latch split passed half the supply before it. A step whose latch
+never decides still runs to 50.2 ns and is read at the CLK rise, as before. Two things
+about ngspice made it work: `delete all` also drops the saved vectors, so the deck saves
+them again before each step, and a new `tran` after a paused one starts from its own
+operating point (checked on an RC deck first).
+
+Everything before the CLK fall is simulated on the same time grid as before, so the
+settled inputs, the settling figure and the search step cannot move, and they did not.
+The bench now fails if a step ends before the CLK fall, or ends early with the latch
+undecided.
+
+We ran the deck of commit 60ecace (before) and of commit e8ee173 (after) side by side,
+each from its own copy of the tree, with `time signoff sim signoff/lugmix.toml trim
+--corner C --samples 0` and then `--samples 3` at ss_hot. Every figure came out the same
+to all six printed digits:
+
+| Run | untrimmed_mv | residual_mv | final_code | search_step_mv | settling_mv | decision_ns | wrong_decisions |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.494238 | 0.494238 | 32 | 2.24427 | 0.00736392 | 5.54601 | 0 |
+| ss_hot | 0.538907 | 0.538907 | 32 | 2.36545 | 0.00945864 | 3.34577 | 0 |
+| ff_cold | 0.3281 | 0.3281 | 32 | 1.8839 | 0.00040637 | 1.6231 | 0 |
+| ss_hot sample 1 | 1.45859 | -0.947041 | 31 | 2.26036 | 0.0306488 | 3.4458 | 0 |
+| ss_hot sample 2 | -1.74802 | 0.544361 | 33 | 2.28558 | 0.0278422 | 3.58577 | 0 |
+| ss_hot sample 3 | -6.61811 | 0.308909 | 35 | 2.34986 | 0.0108059 | 3.36579 | 0 |
+
+The time points and Newton iterations are ngspice's own counts (`rusage all`, now at the
+end of the deck). The CPU seconds are user plus system of the whole `signoff sim`, under
+the load of two or three other simulations on the machine, so only the ratio within a
+pair means anything.
+
+| Run | Time points, before / after | Iterations, before / after | CPU (s), before / after |
+|---|---|---|---|
+| ss_cold | 18808 / 14620 | 62072 / 48359 | 127.7 / 98.8 |
+| ss_hot | 18808 / 14029 | 62029 / 46372 | 121.5 / 91.1 |
+| ff_cold | 18808 / 13543 | 63885 / 46349 | 129.0 / 93.6 |
+| ss_hot samples 1, 2, 3 | 18808 each / 14081, 14115, 14055 | about 62200 / about 46800 | see below |
+
+The `--samples 3` pair also ran the nominal sample, and `signoff sim` ran the four runs of
+each side at once, so eight trim runs shared the machine with the other simulations.
+Those took 647.7 s before and 521.7 s after (ngspice's analysis time per run 187 to 195 s
+against 152 to 160 s). A sample now takes 22 to 28 % fewer time points, and 23 to 27 % less
+CPU in the nominal pairs. On CI's 44 trim runs that is roughly 25 to 30 of the trim bench's 111 reference
+units, which we have not yet seen in a CI run.
+
+### A shorter normal-mode window, tried and dropped
+
+The untrimmed and residual runs each last 36 ns and average the last 24 LO periods. Ending
+them at 28 ns would save another 16 ns a sample (about 5 %). We read what that deck would
+give from the raw files of the runs above, by moving the averaging window's end:
+
+| Run | 36 ns | 30 ns | 28 ns |
+|---|---|---|---|
+| ss_cold untrimmed and residual | 0.49424 | 0.49347 | 0.49295 |
+| ss_hot untrimmed and residual | 0.53891 | 0.53816 | 0.53746 |
+| ff_cold untrimmed and residual | 0.32810 | 0.32813 | 0.32820 |
+| ss_hot sample 1 untrimmed | 1.45859 | 1.50642 | 1.54863 |
+| ss_hot sample 1 residual | -0.94704 | -0.89809 | -0.85478 |
+| ss_hot sample 2 residual | 0.54436 | 0.55688 | 0.57042 |
+
+On the nominal samples the move is at most 0.0015 mV, but sample 1 moves by 0.09 mV,
+three quarters of the 0.12 mV allowed, and is still moving by 0.05 mV between 30 and
+36 ns. Some samples settle more slowly after the LO starts, so the window stays at 36 ns.
+No deck with the shorter window was simulated.
+
+### What is left
+
+What remains of a sample is about 72 ns of normal-mode runs and six steps of about 36 ns,
+30 ns of which hold the settling figure in place. Any further cut moves `settling_mv` or
+the offsets, as the one-transient attempt showed, so it has to start from a different
+settled value rather than from a shorter run.
+
+## CI cost with the drawn DAC and comparator
+
+Both drawn blocks come back from extraction with more devices than their schematics,
+because Magic extracts a multi-finger transistor finger by finger and every dummy is a
+transistor. The comparator goes from 37 devices to 154 and the DAC from 146 to 322, so the
+whole circuit has 674 MOS instances against 377. A nominal trim sample at ss_cold
+(`signoff sim signoff/lugmix.toml trim --corner ss_cold --samples 0`) took 195.5 s of CPU
+with both blocks extracted against 91.7 s with both as schematics, with 137 s against 64 s
+of it in device evaluation. The system bench at tt took 731 s of CPU against about 412 s
+a corner in the CI run of a6b91f6, and the dac bench at tt 239 s against about 183 s.
+
+| Bench, one run | Schematic DAC and comparator | Both extracted |
+|---|---|---|
+| trim, ss_cold, nominal sample | 91.7 s | 195.5 s |
+| system, tt | about 412 s (CI of a6b91f6, four at once) | 731 s (two to four at once) |
+| dac, tt (DAC extracted alone) | about 183 s (CI of a6b91f6) | 239 s |
+
+ngspice's device bypass (`.options bypass=1`) was tried on the dac bench at tt with the
+DAC extracted. It saved 11 % of the CPU, but carry_15_mv moved from 2.9448 to 2.3078 mV
+and the offset at code 32 from 1.4393 to 1.3152 mV, far more than the 2 % rule allows,
+so it was dropped.
+
+Fewer and wider fingers in the comparator's input pair and latch, and in the DAC's
+steering switches, would bring back most of the difference. The steering switches are
+made of W = 0.5 um fingers only so that every bit's sinks see the same drain voltage, and
+with L = 12 um sinks a few tens of mV between bits change a unit by about 0.03 %. That
+change is not made yet.
