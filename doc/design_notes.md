@@ -1954,7 +1954,7 @@ has no right answer and is never counted.
 The early comparator script already shows what the count is for. With the extracted DAC
 and comparator at tt (`signoff sim -j 1 signoff/lugmix.toml trim --corner tt --samples 0`
 on a scratch copy of this tree with the DAC script of commit 852ee5f and the comparator
-script as it stood at 15:57 UTC), the search read DEC low at code 33 on an input of
+script before its OP and ON shields), the search read DEC low at code 33 on an input of
 +1.50 mV and ended on 33, so the residual was 2.57 mV where 32 gives about -0.64 mV.
 
 | Step | Code | Settled input (mV) | DEC |
