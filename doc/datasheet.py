@@ -137,7 +137,9 @@ def load_config(path):
     corners += data.get("corner", [])
     own = "specification" if path.name.endswith(".limits.toml") else "project"
     rows += [{**spec, "owner": own} for spec in data.get("spec", [])]
-    return {"name": data.get("name", path.stem), "corners": corners, "rows": rows, "layout": layout}
+    # a configuration that lists no block is read as the core's
+    cells = [cell for cell in library.get("cells", []) if cell in dict(BLOCKS)] or [CORE]
+    return {"name": data.get("name", path.stem), "corners": corners, "rows": rows, "layout": layout, "cells": cells}
 
 
 def read_pending(path):
@@ -276,11 +278,12 @@ def extracted_blocks(results):
     return [label for cell, label in BLOCKS if (netlists / f"{cell}.spice").is_file()]
 
 
-def core_source(results):
-    """What a transistor row ran on, from the netlists signoff kept."""
+def core_source(results, cells=(CORE,)):
+    """What a transistor row ran on, from the netlists signoff kept for every listed block."""
     netlists = results / "netlists"
-    if not (netlists / f"{CORE}.spice").is_file() and not (netlists / f"{CORE}.schematic.spice").is_file():
-        return None
+    for cell in cells:
+        if not any((netlists / f"{cell}{suffix}").is_file() for suffix in (".spice", ".schematic.spice")):
+            return None
     drawn = extracted_blocks(results)
     return "extracted " + words(drawn) if drawn else "schematic"
 
@@ -348,7 +351,7 @@ def build_rows(loaded):
         if stray:
             raise DatasheetError(f"{config['results']}: values for rows the configuration lacks: {', '.join(stray)}")
 
-        transistors = core_source(config["results"]) if config["ran"] else None
+        transistors = core_source(config["results"], config["cells"]) if config["ran"] else None
         for spec in config["rows"]:
             name = spec["name"]
             bench = spec["figure"].split(".")[0]
@@ -378,7 +381,7 @@ def build_rows(loaded):
             if bench in BENCH_SOURCES:
                 source = BENCH_SOURCES[bench]
             elif summary and transistors is None:
-                raise DatasheetError(f"{name}: no core netlist in {config['results']}/netlists")
+                raise DatasheetError(f"{name}: no block netlist in {config['results']}/netlists")
             else:
                 source = transistors or ("extracted " + words(config["layout"]) if config["layout"] else "schematic")
                 if bench in COSIM_BENCHES and name not in NO_COSIM_ROWS:
@@ -534,7 +537,7 @@ def commit_of(run):
 
 def run_name(loaded, commit, label):
     command = "`signoff sim`" if loaded["sim"] else "`signoff run`"
-    configs = " and ".join(config["path"] for config in loaded["configs"] if config["ran"])
+    configs = words([config["path"] for config in loaded["configs"] if config["ran"]] or ["no configuration"])
     name = f"the {command} of commit {commit} on {configs}"
     return f"{name} ({label})" if label else name
 
@@ -551,7 +554,7 @@ def verdicts(loaded):
             parts.append(f"{config['path']} left no report.json")
         else:
             parts.append(f"{config['path']} was not run")
-    return "In this run " + " and ".join(parts) + "."
+    return "In this run " + words(parts) + "."
 
 
 def netlist_text(loaded):

@@ -158,7 +158,7 @@ def test_schematic_dac_is_not_named_extracted(run):
 
 def test_no_core_netlist_fails(run):
     (run / "results" / "lugmix" / "netlists" / "lugmix_core.spice").unlink()
-    with pytest.raises(DatasheetError, match="no core netlist"):
+    with pytest.raises(DatasheetError, match="no block netlist"):
         rows_of(run)
 
 
@@ -438,3 +438,15 @@ def test_layout_rows_of_every_drawn_block(run):
     assert rows["DAC LVS against cells/lugmix_dac.spice"]["status"] == "not run"
     assert "Comparator DRC, kit deck" not in rows
     assert list(rows)[:2] == ["Core DRC, kit deck", "Core LVS against cells/lugmix_core.spice"]
+
+
+def test_block_configuration_needs_only_its_own_netlist(run):
+    (run / "signoff" / "lugmix_comp.toml").write_text(
+        'kind = "analog"\nkit = "sky130"\n\n[library]\ncells = ["lugmix_comp"]\nlayout = "build/gds/{cell}.gds"\n'
+    )
+    folder = run / "results" / "lugmix_comp" / "netlists"
+    folder.mkdir(parents=True)
+    assert datasheet.core_source(folder.parent, ["lugmix_comp"]) is None
+    (folder / "lugmix_comp.spice").write_text("* extracted\n")
+    assert datasheet.core_source(folder.parent, ["lugmix_comp"]) == "extracted comparator"
+    assert datasheet.load_config(run / "signoff" / "lugmix_comp.toml")["cells"] == ["lugmix_comp"]

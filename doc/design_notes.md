@@ -2075,3 +2075,41 @@ steering switches, would bring back most of the difference. The steering switche
 made of W = 0.5 um fingers only so that every bit's sinks see the same drain voltage, and
 with L = 12 um sinks a few tens of mV between bits change a unit by about 0.03 %. That
 change is not made yet.
+
+### The clean-clone CI with the drawn blocks
+
+`.ci/run` on a clean clone of commit f634ea4 (empty HOME, 8 cores, six simulations at once)
+ended with exit 0, and all four configurations ended SIGNOFF PASS. It took 3362 s of
+wall time and 19,070 CPU seconds, which over the reference's 54.9 s is 347.3 reference
+units. The run of a6b91f6, with the DAC and comparator as schematics and four simulations
+at once, was 207.4 units.
+
+| Bench | a6b91f6 (units) | f634ea4 (units) |
+|---|---|---|
+| trim (44 runs) | 110.9 | 160.2 |
+| system | 27.0 | 53.4 |
+| dac | 12.0 | 41.4 |
+| search | 20.8 | 32.4 |
+| model | 17.5 | 26.6 |
+| compression | 5.2 | 10.7 |
+| all | 207.4 | 347.3 |
+
+The trim bench's shorter steps saved about a quarter of its time points, and the
+extracted blocks then more than doubled the CPU of each of its runs. Part of every
+figure is the move from four to six simulations at once, which costs each simulation more
+CPU on these machines. The dac bench also holds each code 20 ns in place of 12 ns.
+
+### Wrong decisions in CI's trim runs
+
+In the same run the trim bench counted one wrong decision in each of four of the 40
+mismatch samples, and none in the nominal samples:
+
+| Sample | Misjudged input (mV) | Final code | Residual (mV) |
+|---|---|---|---|
+| ss_cold sample 3 | 0.352 | 34 | -1.484 |
+| ss_cold sample 15 | 0.467 | 32 | 1.612 |
+| ss_hot sample 6 | 0.121 | 28 | -1.316 |
+| ss_hot sample 20 | 0.196 | 35 | -1.371 |
+
+The largest residual is 1.61 mV (ss_cold sample 15), against 1.90 mV in the run of
+a6b91f6, just over the aim of 1.6 mV. The trim run on a second seed has not been made.
