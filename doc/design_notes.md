@@ -2114,6 +2114,8 @@ mismatch samples, and none in the nominal samples:
 The largest residual is 1.61 mV (ss_cold sample 15), against 1.90 mV in the run of
 a6b91f6, just over the aim of 1.6 mV. The trim run on a second seed has not been made.
 
+### make main with the drawn blocks
+
 `make main` ran again from a fresh clone of commit 0e0e287 with HOME set to a new empty
 folder. It took 733 s of wall time and 12.2 CPU-minutes, and printed gain_db 8.2358, code
 20 and writeback_offset_mv 0.7723 at tt, with the DAC and comparator extracted. With HOME
