@@ -3,7 +3,7 @@ import argparse
 import re
 import sys
 
-from layout.part_centroids import LayoutError, part_gates
+from layout.part_centroids import LayoutError, load_centroids, part_gates
 
 GDS = "build/gds/lugmix_dac.gds"
 
@@ -23,15 +23,7 @@ SITES = 7 * 23
 
 
 def centroid(parts, names):
-    area = sx = sy = 0.0
-    for name in names:
-        a, cx, cy = parts[name]
-        if a <= 0:
-            raise LayoutError(f"part {name} has no gate")
-        area += a
-        sx += a * cx
-        sy += a * cy
-    return area, sx / area, sy / area
+    return load_centroids(parts, {"group": names})["group"]
 
 
 def group_offsets(parts):
