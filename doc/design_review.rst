@@ -306,3 +306,23 @@ to the power-down mode and will be added with it.
        units, over the budget of 100, which stands in ``signoff/pending``), and the
        per-bench units of ``doc/bench_cost.py`` in ``doc/design_notes.md`` ("CI cost in
        reference units").
+
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Min and Max spanned four corners, none fast and hot, where the crossings give
+       6.54 dB gain and 0.534 V baseband common mode.
+     - minor
+     - Datasheet and README say so, with both figures.
+     - Crossings in ``doc/design_notes.md``.

@@ -136,7 +136,9 @@ The model reads 0.12 to 0.19 dB above the transistors, and its IIP3 is optimisti
 because it compresses less than the compression bench (see doc/datasheet.md). Outside
 CI, the crossings of process, supply, temperature and passives, the DAC and comparator
 mismatch runs and the review runs are recorded in `doc/design_notes.md`, each with the
-command that made it.
+command that made it. The table's Min and Max cover its four corners only, none of them
+fast and hot. `doc/datasheet.md` ("Electrical characteristics") gives the gain and the
+baseband common mode at the fast and hot crossing (ff, 1.62 V, 85 °C, low passives).
 
 ## Running it
 
