@@ -322,7 +322,7 @@ Review of the datasheet
      - Covered by
    * - D1
      - Min and Max spanned four corners, none fast and hot, where the crossings give
-       6.54 dB gain and 0.534 V baseband common mode.
+       lower gain and higher baseband common mode.
      - minor
-     - Datasheet and README say so, with both figures.
-     - Crossings in ``doc/design_notes.md``.
+     - The datasheet gives that crossing; the README points there.
+     - The crossings run the datasheet names.
